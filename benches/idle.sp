@@ -1,0 +1,31 @@
+Firkick input power, unloaded and settled
+.param clk_delay=5u
+.option method=gear reltol=1e-4
+
+* generator at its final value through 1 kOhm
+Vgen gen 0 {vdd}
+Rgen gen vin 1k
+
+.include benches/external_clock.inc
+
+* blocks wired as in the top level, each supply through its own sense source
+Vsupply_clock vin vin_clock 0
+Vsupply_booster vin vin_booster 0
+Vsupply_pump vin vin_pump 0
+xclock vin_clock clk ga gb ph1 ph2 bk1 bk2 dn1 dn2 0 firkick_clock_driver
+xbooster vin_booster bk1 bk2 dn1 dn2 ga gb 0 firkick_booster
+xpump vin_pump ph1 ph2 ga gb out 0 firkick_pump
+xready out ready 0 firkick_ready
+
+* main converter enable input, powered from OUT
+xenable enable ready out 0 sg13g2_inv_1
+
+.save v(vin) i(vgen) v(out) i(vsupply_clock) i(vsupply_booster) i(vsupply_pump)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 600u uic
+wrdata idle.txt v(vin) i(vgen) v(out) i(vsupply_clock) i(vsupply_booster) i(vsupply_pump)
+.endc
+.end

@@ -1,0 +1,134 @@
+"""Figures of the Firkick testbenches, from the waveforms that each deck writes."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from firkick import settle
+from firkick.waveform import (
+    MeasurementError,
+    figure_line,
+    first_rise_through,
+    period_average,
+    read_wrdata,
+    ready_threshold_fall,
+    ready_threshold_rise,
+    reverse_charge,
+    settled_change,
+    value_at,
+)
+
+PERIOD = 10e-6
+INNER_NODES = (
+    "v(xtop.xpump.p1a)", "v(xtop.xpump.p1b)", "v(xtop.xpump.qa)", "v(xtop.xpump.qb)",
+    "v(xtop.xpump.p2a)", "v(xtop.xpump.p2b)", "v(xtop.ga)", "v(xtop.gb)",
+    "v(xtop.xbooster.xa)", "v(xtop.xbooster.xb)", "v(out)",
+)
+BLOCK_SUPPLIES = {
+    "clock_driver": "i(vsupply_clock)",
+    "booster": "i(vsupply_booster)",
+    "pump": "i(vsupply_pump)",
+}
+
+
+def startup(folder, stop=1e-3):
+    """Start-up figures: output, time to 0.55 V, READY, first crossing, back charge, inner peak."""
+    table = read_wrdata(folder / "startup.txt",
+                        ["v(out)", "v(ready)", "i(vsense_out)", "i(vsense_substrate)", *INNER_NODES])
+    t, out, ready = table["time"], table["v(out)"], table["v(ready)"]
+    vout = value_at(t, out, stop)
+    crossing = first_rise_through(t, out, 0.55)
+    threshold = ready_threshold_rise(t, out, ready)
+    last = stop - PERIOD
+    # Current into the top level's OUT pin is positive when the pump delivers.
+    back = reverse_charge(t, -table["i(vsense_out)"], last, stop)
+    substrate = table["i(vsense_substrate)"]
+    inner = max(float(table[name].max()) for name in INNER_NODES)
+    lines = [
+        figure_line("vout_1ms", vout),
+        figure_line("ready_1ms", value_at(t, ready, stop) / vout),
+        figure_line("vmax_inner", inner),
+        figure_line("q_back_out_fc", back * 1e15),
+        figure_line("i_substrate_peak_na", float(np.abs(substrate).max()) * 1e9),
+    ]
+    if crossing is not None:
+        lines.append(figure_line("time_to_055v", crossing * 1e3))
+    else:
+        print("time_to_055v: OUT never reached 0.55 V", file=sys.stderr)
+    if threshold is not None:
+        lines.append(figure_line("threshold_first", threshold))
+    else:
+        print("threshold_first: READY never exceeded OUT / 2", file=sys.stderr)
+    return lines
+
+
+def detector(folder):
+    """Rising and falling thresholds on both ramps, and the hysteresis."""
+    lines = []
+    for suffix, name in (("", "ramp_fast.txt"), ("_slow", "ramp_slow.txt")):
+        table = read_wrdata(folder / name, ["v(out)", "v(ready)"])
+        t, out, ready = table["time"], table["v(out)"], table["v(ready)"]
+        rise = ready_threshold_rise(t, out, ready)
+        fall = ready_threshold_fall(t, out, ready, after=float(t[int(np.argmax(out))]))
+        if rise is None or fall is None:
+            raise MeasurementError(f"{name}: READY did not {'rise' if rise is None else 'fall'}")
+        lines += [
+            figure_line(f"threshold_rise{suffix}", rise),
+            figure_line(f"threshold_fall{suffix}", fall),
+            figure_line(f"hysteresis{suffix}_mv", (rise - fall) * 1e3),
+        ]
+    return lines
+
+
+def idle(folder, count=10, span=0.1e-3, tolerance=1e-3):
+    """Input power over whole periods, and each block's share, once OUT has settled."""
+    table = read_wrdata(folder / "idle.txt",
+                        ["v(vin)", "i(vgen)", "v(out)", *BLOCK_SUPPLIES.values()])
+    t = table["time"]
+    drift = settled_change(t, table["v(out)"], span)
+    if drift >= tolerance:
+        raise MeasurementError(f"OUT still moves by {drift * 1e3:.2f} mV in the last {span * 1e3:g} ms")
+    stop = t[-1]
+    power = period_average(t, table["v(vin)"] * -table["i(vgen)"], stop, PERIOD, count)
+    lines = [figure_line("input_power", power * 1e6), figure_line("out_drift_mv", drift * 1e3)]
+    for block, column in BLOCK_SUPPLIES.items():
+        share = period_average(t, table["v(vin)"] * table[column], stop, PERIOD, count)
+        lines.append(figure_line(f"power_{block}_nw", share * 1e9))
+    return lines
+
+
+def spread(folder, ic_file=Path("benches/settled_typical.ic")):
+    """Check the settled file against the netlist's own nodes."""
+    probe = read_wrdata(folder / "nodes.txt")
+    ic_values = settle.read_ic(Path(ic_file).read_text())
+    settle.check_ic(ic_values, settle.circuit_nodes(probe))
+    return [figure_line("ic_nodes", float(len(ic_values)))]
+
+
+BENCHES = {"startup": startup, "detector": detector, "idle": idle, "spread": spread}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("post: no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    print(f"post: {args.bench} figures from {args.folder}")
+    try:
+        lines = BENCHES[args.bench](Path(args.folder))
+    except MeasurementError as error:
+        print(f"post: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

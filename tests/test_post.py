@@ -1,0 +1,136 @@
+"""Bench figures from small waveform files, and the settled-voltage file."""
+
+import numpy as np
+import pytest
+
+from firkick import post, settle
+from firkick.waveform import MeasurementError
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def startup_columns(p2a_peak, p2b_peak):
+    t = np.linspace(0, 1e-3, 20001)
+    out = 0.75 * (1 - np.exp(-t / 0.2e-3))
+    ready = np.where(out > 0.4, out, 0.0)
+    columns = {"time": t, "v(out)": out, "v(ready)": ready,
+               "i(vsense_out)": np.full_like(t, -5e-9), "i(vsense_substrate)": np.zeros_like(t)}
+    for name in post.INNER_NODES:
+        columns.setdefault(name, np.full_like(t, 0.3))
+    columns["v(xtop.xpump.p2a)"] = np.full_like(t, p2a_peak)
+    columns["v(xtop.xpump.p2b)"] = np.full_like(t, p2b_peak)
+    return columns
+
+
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+@pytest.mark.parametrize("p2a, p2b", [(1.1, 0.9), (0.9, 1.1)])
+def test_startup_inner_peak_in_both_orders(tmp_path, p2a, p2b):
+    write_table(tmp_path / "startup.txt", startup_columns(p2a, p2b))
+    values = figures(post.startup(tmp_path))
+    assert values["vmax_inner"] == pytest.approx(1.1)
+    assert values["vout_1ms"] == pytest.approx(0.75 * (1 - np.exp(-5)), abs=1e-4)
+    assert values["time_to_055v"] == pytest.approx(-0.2 * np.log(1 - 0.55 / 0.75), rel=1e-3)
+    assert values["ready_1ms"] == pytest.approx(1.0)
+    assert values["threshold_first"] == pytest.approx(0.4, abs=1e-3)
+    assert values["q_back_out_fc"] == pytest.approx(0.0)
+
+
+def test_startup_back_charge_sign(tmp_path):
+    columns = startup_columns(1.0, 1.0)
+    columns["i(vsense_out)"] = np.full_like(columns["time"], 2e-9)
+    write_table(tmp_path / "startup.txt", columns)
+    assert figures(post.startup(tmp_path))["q_back_out_fc"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_startup_missing_column_fails(tmp_path):
+    columns = startup_columns(1.0, 1.0)
+    del columns["v(ready)"]
+    write_table(tmp_path / "startup.txt", columns)
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+def idle_columns(drift):
+    t = np.linspace(0, 0.6e-3, 60001)
+    vin = np.full_like(t, 0.39)
+    ripple = np.sin(2 * np.pi * t / 10e-6)
+    columns = {"time": t, "v(vin)": vin, "i(vgen)": -(1e-6 + 0.5e-6 * ripple),
+               "v(out)": 0.9 + drift * t / t[-1]}
+    for share, column in zip((0.2e-6, 0.3e-6, 0.5e-6), post.BLOCK_SUPPLIES.values()):
+        columns[column] = share + 0.1e-6 * ripple
+    return columns
+
+
+def test_idle_power_over_whole_periods(tmp_path):
+    write_table(tmp_path / "idle.txt", idle_columns(0.0))
+    values = figures(post.idle(tmp_path))
+    assert values["input_power"] == pytest.approx(0.39, rel=1e-3)
+    assert values["power_pump_nw"] == pytest.approx(195.0, rel=1e-3)
+    assert values["power_clock_driver_nw"] == pytest.approx(78.0, rel=1e-3)
+
+
+def test_idle_unsettled_output_fails(tmp_path):
+    write_table(tmp_path / "idle.txt", idle_columns(10e-3))
+    with pytest.raises(MeasurementError):
+        post.idle(tmp_path)
+
+
+def test_detector_thresholds_both_ramps(tmp_path):
+    for name, rise, fall, slope in (("ramp_fast.txt", 0.41, 0.35, 5e3), ("ramp_slow.txt", 0.39, 0.33, 0.5e3)):
+        t_top = 0.8 / slope
+        t = np.linspace(0, 2 * t_top, 4001)
+        out = np.where(t <= t_top, slope * t, 0.8 - slope * (t - t_top))
+        high = np.where(t <= t_top, out >= rise, out >= fall)
+        write_table(tmp_path / name, {"time": t, "v(out)": out, "v(ready)": np.where(high, out, 0.0)})
+    values = figures(post.detector(tmp_path))
+    assert values["threshold_rise"] == pytest.approx(0.41, abs=1e-3)
+    assert values["threshold_rise_slow"] == pytest.approx(0.39, abs=1e-3)
+    assert values["threshold_fall_slow"] == pytest.approx(0.33, abs=1e-3)
+    assert values["hysteresis_mv"] == pytest.approx(60, abs=1.5)
+
+
+def test_detector_missing_ramp_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.detector(tmp_path)
+
+
+def test_settle_round_trip_and_node_check(tmp_path):
+    t = np.array([0.0, 5e-6, 6e-6])
+    table = {"time": t, "out": np.array([0.0, 0.71, 0.72]), "xtop.xpump.p1a": np.array([0, 0.3, 0.31]),
+             "vgen#branch": np.zeros(3)}
+    lines = settle.ic_lines(table, 5e-6)
+    values = settle.read_ic("\n".join(lines))
+    assert values == {"out": pytest.approx(0.71), "xtop.xpump.p1a": pytest.approx(0.3)}
+    settle.check_ic(values, ["out", "xtop.xpump.p1a"])
+
+
+def test_settled_node_missing_from_netlist_fails():
+    values = settle.read_ic(".ic v(out)=0.7\n.ic v(xtop.xpump.p9a)=0.3\n")
+    with pytest.raises(MeasurementError, match="p9a"):
+        settle.check_ic(values, ["out", "xtop.xpump.p1a"])
+
+
+def test_netlist_node_missing_from_settled_file_fails():
+    values = settle.read_ic(".ic v(out)=0.7\n")
+    with pytest.raises(MeasurementError, match="p1a"):
+        settle.check_ic(values, ["out", "xtop.xpump.p1a"])
+
+
+def test_garbled_settled_file_fails():
+    with pytest.raises(MeasurementError):
+        settle.read_ic(".ic v(out)=abc\n")
+    with pytest.raises(MeasurementError):
+        settle.read_ic("")
+
+
+def test_circuit_nodes_drop_currents_and_device_nodes():
+    names = ["time", "out", "vgen#branch", "n.xtop.xm1.nsg13_lv_nmos#gp", "xtop.xpump.p1a", "time"]
+    assert settle.circuit_nodes(names) == ["out", "xtop.xpump.p1a"]
