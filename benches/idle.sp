@@ -1,6 +1,6 @@
 Firkick input power, unloaded and settled
 .param clk_delay=5u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * generator at its final value through 1 kOhm
 Vgen gen 0 {vdd}

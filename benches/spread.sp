@@ -1,7 +1,7 @@
 Firkick unloaded output from the settled state
 .include spice/firkick.spice
 .param clk_delay=0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * generator at its final value through 1 kOhm
 Vgen gen 0 {vdd}

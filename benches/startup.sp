@@ -1,7 +1,7 @@
 Firkick start-up from a discharged output
 .include spice/firkick.spice
 .param clk_delay=5u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * generator rising in 10 us through 1 kOhm
 Vgen gen 0 PWL(0 0 10u {vdd})

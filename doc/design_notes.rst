@@ -43,6 +43,51 @@ The odd switch's well is forward biased during the first cycles
    but not the vertical PNP's current into the substrate, so the startup testbench places the
    kit's pnpMPA at every p+ diffusion of M2 and M3 and prints the substrate current.
 
+Clock driver and booster
+------------------------
+
+Logic at VIN is too slow at slow_cold
+   An sg13_lv_pmos at VSG = 0.30 V carries only 1.4 to 3.5 nA/um at slow_cold, while a long
+   NMOS at the same bias carries about 160 nA/um. Plate drivers built at VIN would need a PMOS
+   about 1000 um wide for the 0.8 us plate edge, and each logic stage would take about 0.5 us,
+   which misses the 2.2 us change budget several times over. The clock driver therefore makes
+   its own rail of about 1.7 VIN with a cross-coupled doubler driven from CLK (two 3.5 pF flying
+   capacitors and a 2 pF reservoir), runs the sequencing logic from it, and kicks the gate of
+   every VIN pull-up from VIN to about -0.5 VIN through a MIM capacitor. The same PMOS with its
+   gate at -VIN carries about 1.3 uA/um.
+
+The doubled rail was too low
+   With 2 pF flying capacitors the rail reached only 1.45 VIN at slow_cold under its 28 nA load
+   (level shifters 8 nA, gate kicks 12 nA, logic 7 nA). The flying capacitors were raised to
+   3.5 pF, the transfer PMOS to 100 um and the refill NMOS to 8 um, which gives 1.68 VIN.
+
+Cross-coupled pairs do not start from 0 V
+   The booster's and the doubler's cross-coupled pairs stayed at 0 V at slow_cold, because
+   neither side can turn the other on. A small diode-connected NMOS from VIN brings each of
+   their nodes to about a threshold below VIN first.
+
+A plate read high at 0.45 VIN
+   The common-gate device that senses a plate's low level dragged its node up with the rising
+   plate. The sensing path is now enabled only while the driver pulls the plate down, and a
+   weak keeper holds the node in between.
+
+A weaker sense device deadlocked the sequence
+   A 0.5 um by 4 um sense NMOS never read the plate high at slow_cold, so the change stopped. It
+   went back to 1 um by 2 um, which reads high at 0.5 VIN at fast_hot.
+
+Resistors in the pull-down path removed the gate margin
+   Series resistors of 8 kOhm and then 3 kOhm in the plate pull-down made the gate-up margins
+   zero or negative at fast_hot, and were removed.
+
+The booster pull-down drained a boosted node
+   With BK2 as the plain complement of DN1, DN1 turned on while XA was still boosted and
+   drained it. BK2 now falls before DN1 rises, and DN1 falls before BK2 rises (and the same for
+   BK1 and DN2).
+
+Timestep too small at level-shifter flips
+   The logic nodes hold only a few fC, below ngspice's default charge tolerance of 10 fC, so the
+   step control ignored them and the run stopped. Every testbench sets ``chgtol=1e-16``.
+
 Tools
 -----
 

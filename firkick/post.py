@@ -53,6 +53,7 @@ def startup(folder, stop=1e-3):
         figure_line("vmax_inner", inner),
         figure_line("q_back_out_fc", back * 1e15),
         figure_line("i_substrate_peak_na", float(np.abs(substrate).max()) * 1e9),
+        figure_line("i_substrate_mean_na", period_average(t, substrate, stop, stop - t[0], 1) * 1e9),
     ]
     if crossing is not None:
         lines.append(figure_line("time_to_055v", crossing * 1e3))
@@ -72,11 +73,16 @@ def detector(folder):
         table = read_wrdata(folder / name, ["v(out)", "v(ready)"])
         t, out, ready = table["time"], table["v(out)"], table["v(ready)"]
         rise = ready_threshold_rise(t, out, ready)
+        if rise is None:
+            raise MeasurementError(f"{name}: READY never exceeded OUT / 2")
+        lines.append(figure_line(f"threshold_rise{suffix}", rise))
         fall = ready_threshold_fall(t, out, ready, after=float(t[int(np.argmax(out))]))
-        if rise is None or fall is None:
-            raise MeasurementError(f"{name}: READY did not {'rise' if rise is None else 'fall'}")
+        # A detector that never releases leaves the falling figures unprinted, so
+        # every row on them fails at this point.
+        if fall is None:
+            print(f"threshold_fall{suffix}: READY stayed above OUT / 2 down to 0 V", file=sys.stderr)
+            continue
         lines += [
-            figure_line(f"threshold_rise{suffix}", rise),
             figure_line(f"threshold_fall{suffix}", fall),
             figure_line(f"hysteresis{suffix}_mv", (rise - fall) * 1e3),
         ]
@@ -88,7 +94,7 @@ def idle(folder, count=10, span=0.1e-3, tolerance=1e-3):
     table = read_wrdata(folder / "idle.txt",
                         ["v(vin)", "i(vgen)", "v(out)", *BLOCK_SUPPLIES.values()])
     t = table["time"]
-    drift = settled_change(t, table["v(out)"], span)
+    drift = settled_change(t, table["v(out)"], span, PERIOD)
     if drift >= tolerance:
         raise MeasurementError(f"OUT still moves by {drift * 1e3:.2f} mV in the last {span * 1e3:g} ms")
     stop = t[-1]

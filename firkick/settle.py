@@ -28,9 +28,11 @@ def circuit_nodes(names):
 def ic_lines(table, instant):
     """One .ic line a node, at the last sample at or before the instant."""
     times = table["time"]
-    if instant < times[0] or instant > times[-1]:
+    # Allow for rounding of the edge time, which is a sum of decimal fractions.
+    slack = 1e-12
+    if instant < times[0] - slack or instant > times[-1] + slack:
         raise MeasurementError(f"edge at {instant:g} s is outside the nominal run")
-    index = int((times <= instant).nonzero()[0][-1])
+    index = int((times <= instant + slack).nonzero()[0][-1])
     lines = []
     for name in circuit_nodes(table):
         lines.append(f".ic v({name})={table[name][index]:.6f}")

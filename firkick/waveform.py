@@ -140,11 +140,13 @@ def reverse_charge(t, current, start, stop):
     return _integrate_positive(times, -values)
 
 
-def settled_change(t, x, span):
-    """Peak-to-peak change of x in the last span of the record."""
-    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
-    times, values = _window(t, x, t[-1] - span, t[-1])
-    return float(values.max() - values.min())
+def settled_change(t, x, span, period):
+    """Change of the one-period mean of x over the last span of the record, ripple aside."""
+    t = np.asarray(t, dtype=float)
+    stop = t[-1]
+    last = period_average(t, x, stop, period, 1)
+    earlier = period_average(t, x, stop - span, period, 1)
+    return abs(last - earlier)
 
 
 def figure_line(name, value):

@@ -97,6 +97,17 @@ def test_detector_thresholds_both_ramps(tmp_path):
     assert values["hysteresis_mv"] == pytest.approx(60, abs=1.5)
 
 
+def test_detector_without_release_prints_no_falling_figure(tmp_path):
+    t = np.linspace(0, 0.32e-3, 4001)
+    out = np.where(t <= 0.16e-3, 5e3 * t, 0.8 - 5e3 * (t - 0.16e-3))
+    ready = np.where(t > 0.08e-3, out, 0.0)
+    for name in ("ramp_fast.txt", "ramp_slow.txt"):
+        write_table(tmp_path / name, {"time": t, "v(out)": out, "v(ready)": ready})
+    values = figures(post.detector(tmp_path))
+    assert values["threshold_rise"] == pytest.approx(0.4, abs=1e-3)
+    assert "threshold_fall" not in values and "hysteresis_mv" not in values
+
+
 def test_detector_missing_ramp_fails(tmp_path):
     with pytest.raises(MeasurementError):
         post.detector(tmp_path)

@@ -89,10 +89,17 @@ def test_reverse_charge_of_triangle_crossing_zero():
     assert reverse_charge(t, current, 0, 2) == pytest.approx(0.5)
 
 
-def test_settled_change_last_span_only():
-    t = np.linspace(0, 1e-3, 1001)
-    out = np.where(t < 0.8e-3, t, 0.8e-3 + 0.5e-6 * (t - 0.8e-3) / 0.2e-3)
-    assert settled_change(t, out, 0.1e-3) == pytest.approx(0.25e-6, rel=1e-2)
+def test_settled_change_ignores_ripple():
+    t = np.linspace(0, 1e-3, 100001)
+    ripple = 0.07 * np.sin(2 * np.pi * t / 10e-6)
+    out = 1.0 + ripple + 2e-3 * np.minimum(t, 0.8e-3) / 0.8e-3
+    assert settled_change(t, out, 0.1e-3, 10e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settled_change_sees_drift_in_last_span():
+    t = np.linspace(0, 1e-3, 100001)
+    out = 1.0 + 0.07 * np.sin(2 * np.pi * t / 10e-6) + 10.0 * t
+    assert settled_change(t, out, 0.1e-3, 10e-6) == pytest.approx(1e-3, rel=1e-3)
 
 
 def test_read_wrdata_columns(tmp_path):
