@@ -19,27 +19,17 @@ Vsense_bk1 bk1_clock bk1 0
 Vsense_bk2 bk2_clock bk2 0
 xbooster vin_booster bk1 bk2 dn1 dn2 ga gb 0 firkick_booster
 
-* pump plates, two 5 pF bottom plates and 0.3 pF of strays on each
+* real pump with a discharged 50 pF output
 Vload_ph1 ph1 ph1_load 0
-xc1a_load 0 ph1_load cap_cmim w=57.7u l=57.7u
-xc2b_load 0 ph1_load cap_cmim w=57.7u l=57.7u
-Cpar_ph1 ph1_load 0 0.3p
 Vload_ph2 ph2 ph2_load 0
-xc1b_load 0 ph2_load cap_cmim w=57.7u l=57.7u
-xc2a_load 0 ph2_load cap_cmim w=57.7u l=57.7u
-Cpar_ph2 ph2_load 0 0.3p
-
-* input switch stand-ins on the gates
-xm1a vin ga vin 0 sg13_lv_nmos w=20u l=0.13u ng=4
-Cw_ga ga 0 50f
-xm1b vin gb vin 0 sg13_lv_nmos w=20u l=0.13u ng=4
-Cw_gb gb 0 50f
+xpump vin ph1_load ph2_load ga gb out 0 firkick_pump
+Cout out 0 50p
 
 .control
-save v(gen) v(vin) v(clk) v(ga) v(gb) v(ph1) v(ph2) v(xclock.doubled)
+save v(out) v(gen) v(vin) v(clk) v(ga) v(gb) v(ph1) v(ph2) v(xclock.doubled)
 + i(Vgen) i(Vload_ph1) i(Vload_ph2) i(Vsense_clock) i(Vsense_booster) i(Vsense_bk1) i(Vsense_bk2)
 
-* settle for 10 periods, then measure the period from 105 us to 115 us
+* run 10 periods of start-up, then measure the period from 105 us to 115 us
 tran 5n 115.2u 0 20n uic
 
 * derived waveforms
@@ -122,6 +112,8 @@ let booster_power = p_booster * 1e9 + booster_drive_power
 let vin_dip = (vin_avg - vin_min) * 1e3
 let doubled_level = doubled_avg / level
 let plates_overlap = plates_low / level
+meas tran out_end find v(out) at=115u
+echo "out_end = $&out_end"
 echo "margin_ga = $&margin_ga"
 echo "margin_gb = $&margin_gb"
 echo "margin_gb_off = $&margin_gb_off"

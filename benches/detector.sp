@@ -34,18 +34,15 @@ set wr_vecnames
 
 * run the fast ramp
 tran 0.2u $&tend
-let excess = v(ready) - 0.5*v(out)
-meas tran dev_t_rise when excess=0 rise=1
-meas tran dev_rise find v(out) at=dev_t_rise
 
 * average the supply current over the last 50 us of each hold
 let supply = -i(vgen)
 let t07 = th1 - 50u
 let t12 = th2 - 50u
-meas tran dev_i07 avg supply from=$&t07 to=$&th1
-meas tran dev_i12 avg supply from=$&t12 to=$&th2
-let idd_07 = dev_i07*1e9
-let idd_12 = dev_i12*1e9
+meas tran supply_07 avg supply from=$&t07 to=$&th1
+meas tran supply_12 avg supply from=$&t12 to=$&th2
+let idd_07 = supply_07*1e9
+let idd_12 = supply_12*1e9
 echo "idd_07 = $&idd_07"
 echo "idd_12 = $&idd_12"
 wrdata ramp_fast.txt v(out) v(ready)
@@ -54,9 +51,6 @@ wrdata ramp_fast.txt v(out) v(ready)
 alterparam slope=5e2
 reset
 tran 0.5u $&tend 0 1u
-let excess = v(ready) - 0.5*v(out)
-meas tran dev_t_rise_slow when excess=0 rise=1
-meas tran dev_rise_slow find v(out) at=dev_t_rise_slow
 wrdata ramp_slow.txt v(out) v(ready)
 .endc
 .end

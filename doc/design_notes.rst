@@ -84,9 +84,54 @@ The booster pull-down drained a boosted node
    drained it. BK2 now falls before DN1 rises, and DN1 falls before BK2 rises (and the same for
    BK1 and DN2).
 
+Thin gate margin and plate dip at fast_hot
+   With the real pump on its outputs, the time from GA below 0.1 VIN to PH1 at 0.1 VIN is only
+   2.4 ns at fast_hot (``clock`` testbench), and the higher plate dips to 0.47 VIN during each
+   overlap, because the falling plate pulls the rising one down through the pump capacitors and
+   the 8 kOhm pull-up resistor cannot hold it. A wider booster pull-down, a stronger GA input and
+   a 5 kOhm resistor barely changed either. Both rows are met, but the margin is small and is
+   the first thing to recheck under mismatch and on the extracted layout.
+
 Timestep too small at level-shifter flips
    The logic nodes hold only a few fC, below ngspice's default charge tolerance of 10 fC, so the
    step control ignored them and the run stopped. Every testbench sets ``chgtol=1e-16``.
+
+Ready detector
+--------------
+
+A threshold set by one threshold voltage spreads too far
+   Every form set by a single threshold voltage spread by 130 to 180 mV over the corners. The
+   difference |Vtp| - Vtn spreads only 124 to 140 mV but is only about 0.13 V, so the
+   detector compares it against a third of OUT. Three equal long diode-connected PMOS devices
+   divide OUT into taps at OUT / 3 and 2 OUT / 3. A PMOS stack sees OUT less the lower tap and
+   an NMOS stack sees the tap itself, which gives a rising threshold near 3 (|Vtp| - Vtn).
+
+The taps divide by capacitance on a ramp
+   At ss and 0 C the divider carries sub-picoampere currents, so on any ramp the taps follow the
+   capacitive division. Adding the estimated n-well capacitance without balancing it moved the
+   threshold by about -70 mV. Each tap now carries a small PMOS capacitor to OUT that balances
+   its other loads.
+
+Turning the comparator off through READY chattered
+   Every version that switched the rising comparator off from READY chattered or stalled half
+   way, because that path is a negative feedback loop. The comparator output now latches itself
+   and cuts its own NMOS stack, and a separate comparator on the upper tap releases it.
+
+READY started above OUT / 2
+   While OUT was a few millivolts, READY sat above OUT / 2 and the threshold read near 0 V. A
+   junction capacitor on READY and a leaky three-device stack to VSS keep it below.
+
+Release at cold corners is not met
+   The release comparator runs on leakage, because it is the only part that still draws current
+   at OUT = 0.7 V. At ss and 0 C its currents are picoamperes, and READY does not fall on the way
+   down on the 0.5 V/ms ramp, nor on the 5 V/ms ramp at tt 0 C, ss 0 C and ss 27 C. No sizing
+   within the 15 nA budget at fast_hot fixed it. The ``ready_hysteresis`` row stays listed as
+   unmet at those points.
+
+Timestep too small at the detector's edges
+   The detector testbench sets ``abstol=1e-15 chgtol=1e-18`` and ``rshunt=1e12``. The shunts add
+   up to about 1 pA a volt on each node, so the supply figures of tens of picoamperes at ss and
+   0 C read high by a third or more.
 
 Tools
 -----

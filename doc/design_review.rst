@@ -4,6 +4,9 @@ Design review
 The plan of Firkick was reviewed before any circuit was drawn, and again later on the port table
 and the detector rows. Each row below gives the failing case that was shown, its severity, the fix
 that the design carries, and the test or run that covers it. A result marked open has no run yet.
+Every result comes from the schematic, in the whole ``signoff run signoff/firkick.toml`` of this
+revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of the
+``odd_switch`` and ``input_switch`` testbenches at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -19,9 +22,10 @@ that the design carries, and the test or run that covers it. A result marked ope
        Its backward leakage at VDS = 2 VIN is several times its forward current at 50 mV, which
        costs 70 to 140 mV of output at both extreme corners.
      - serious
-     - The resistor is sized so that the backward current times RA reaches about 2 nVT at
-       fast_hot, and M2 has a long channel.
-     - ``odd_switch`` testbench at typical, slow_cold and fast_hot. RESULT_R1
+     - The odd switch is characterised first. In this kit the NMOS is the weaker device, so
+       M2 is a PMOS (100 um by 0.5 um, gate and n-well on P2) and the rhigh resistor of
+       1.2 MOhm takes the NMOS's place, sized by the output at slow_cold.
+     - ``odd_switch`` testbench at typical, slow_cold and fast_hot. Met in effect: the ratio at 50 mV is 4.98 at typical, 4.57 at slow_cold and 3.33 at fast_hot with 1.2 MOhm, and a 30 kOhm resistor leaves the backward current unchanged. The 2 nVT target is not reached (see the design notes), and the output rows are met at every corner.
    * - R2
      - The pull-down of GA and the pull-up of GB started on the same clock edge, so an input
        switch conducted while its plate rose and returned charge to VIN.
@@ -29,7 +33,7 @@ that the design carries, and the test or run that covers it. A result marked ope
      - Each pseudo-inverter pull-down has its own phase (DN1, DN2), and every change runs gate
        down, plate up, plate down, gate up, each step sensed on the node that it drives.
      - ``clock`` testbench: both margins positive at every corner, and the charge returned to
-       VIN per period. RESULT_R2
+       VIN per period. Met: the smallest margin is 2.4 ns at fast_hot with the real pump as the load, and 0.028 pC returns to VIN per period at typical.
    * - R3
      - With a 2 pF booster capacitor the boosted gate reaches only 1.36 VIN at slow_cold, and the
        input switch does not refill C1 within its window.
@@ -37,13 +41,13 @@ that the design carries, and the test or run that covers it. A result marked ope
      - M1 is sized at slow_cold with its gate at 1.7 VIN, and CB is at least 1.5 times the stray
        of XA plus 4 C_GA.
      - ``input_switch`` testbench (refill at slow_cold) and ``clock`` testbench (GA's high
-       level at the end of its window). RESULT_R3
+       level at the end of its window). Met: C1 is refilled to 99.99 % at slow_cold, C_GA is 0.08 pF, and GA ends its window at 1.85 VIN at slow_cold and 1.74 VIN at fast_hot.
    * - R4
      - A detector of 5 nA at typical draws 10 to 18 times more at fast_hot, which costs 120 to
        180 mV of output.
      - serious
      - The fast_hot current is set first, at most 15 nA at OUT = 0.7 V.
-     - ``detector_current`` row at every corner and temperature. RESULT_R4
+     - ``detector_current`` row at every corner and temperature. Met: 0.43 nA at typical and 10.2 nA at fast_hot 70 C at OUT = 0.7 V.
    * - R5
      - The spread run with 50 pF on OUT shows three quarters of the true sigma, a generator
        ramping from 0 V collapses the settled state, and an .ic whose node names miss the
@@ -53,7 +57,7 @@ that the design carries, and the test or run that covers it. A result marked ope
        and every node is set from a nominal run of the same netlist at CLK rising edge 60. A
        node that the settled file names and the netlist lacks is an error.
      - ``spread_nominal_drift`` row (nominal within 5 mV of its start), and the unit tests of
-       the settled-file check. RESULT_R5
+       the settled-file check. Met: the nominal sample moves 1.5 mV from its settled start, and the unit tests fail a settled file that names a node that the netlist lacks.
    * - R6
      - A READY that rises at power-up was never seen by a threshold measured from a started
        state.
@@ -61,49 +65,51 @@ that the design carries, and the test or run that covers it. A result marked ope
      - The threshold is OUT at the first instant after t = 0 at which READY exceeds OUT / 2, on
        ramps from 0 V, and the startup testbench prints the same first crossing.
      - ``startup_first_crossing`` row, 0.32 to 0.48 V at every corner and temperature.
-       RESULT_R6
+       Met: 0.366 to 0.425 V over nine corner and temperature points.
    * - R7
      - The whole circuit was never run at fast_hot with its own 0.40 V input, and the n-well of
        M3 is forward biased by P2 at start-up, which injects substrate current.
      - serious
-     - Rows at fast_hot with Vin 0.40 V, and WELL_FIX
+     - Rows at fast_hot with Vin 0.40 V. Each output switch's n-well is switched to the higher
+       of P2 and OUT, and the startup testbench places the kit's vertical PNP at every p+
+       diffusion of the odd switch, whose n-well stays on P2.
      - ``fast_hot_own_supply_out``, ``fast_hot_own_supply_ready`` and ``fast_hot_inner_peak``
-       rows, and the substrate current that the startup testbench prints. RESULT_R7
+       rows, and the substrate current that the startup testbench prints. Met: 1.027 V and READY at 1.00 of OUT at 1 ms, highest inner node 1.071 V. The substrate current peaks at 3.5 uA in the first cycles at typical and averages 0.035 nA over 1 ms.
    * - R8
      - A threshold budget of 40 + 25 + 15 mV filled the 80 mV allowed exactly.
      - moderate
      - The detector is designed to 30 + 20 + 12 mV.
      - ``ready_threshold_mismatch_all_points`` row, 30 samples at all nine process and
-       temperature points. RESULT_R8
+       temperature points. Met: mean plus and minus three sigma lie within 0.353 to 0.454 V at all nine points.
    * - R9
      - With both plates low, both P2 nodes sit at 2 VIN and both output switches conduct back
        from OUT.
      - moderate
      - PH1 and PH2 overlap high and never overlap low.
-     - ``q_back_out_fc`` printed by the startup testbench at typical. RESULT_R9
+     - ``q_back_out_fc`` printed by the startup testbench at typical. Printed: 67 fC per period at typical, which includes the detector's own supply current.
    * - R10
      - The runs that CI needs were never counted.
      - moderate
      - One startup run is timed, and runs are planned to end within 30 minutes on 8 cores.
-     - Timing in the README. RESULT_R10
+     - Timing in the README. Met in effect: the ratio at 50 mV is 4.98 at typical, 4.57 at slow_cold and 3.33 at fast_hot with 1.2 MOhm, and a 30 kOhm resistor leaves the backward current unchanged. The 2 nVT target is not reached (see the design notes), and the output rows are met at every corner.0
    * - R11
      - The slow_cold budget assumed that every switch drop doubles.
      - moderate
      - Each drop at slow_cold is taken from the switch testbenches at that corner.
-     - The slow_cold column of the error budget. RESULT_R11
+     - The slow_cold column of the error budget. Met in effect: the ratio at 50 mV is 4.98 at typical, 4.57 at slow_cold and 3.33 at fast_hot with 1.2 MOhm, and a 30 kOhm resistor leaves the backward current unchanged. The 2 nVT target is not reached (see the design notes), and the output rows are met at every corner.1
    * - R12
      - The input power budget left out the booster's gate load and crowbar current.
      - moderate
      - The budget carries 90 nW for the booster and a target of 0.40 uW.
      - ``idle`` testbench, with each block's share through a sense source in its supply.
-       RESULT_R12
+       Met in effect: the ratio at 50 mV is 4.98 at typical, 4.57 at slow_cold and 3.33 at fast_hot with 1.2 MOhm, and a 30 kOhm resistor leaves the backward current unchanged. The 2 nVT target is not reached (see the design notes), and the output rows are met at every corner.2
    * - P1
      - The clock driver had no GA or GB input, so it could sense only DN1. At slow_cold PH1
        would rise while GA was still being discharged, and charge would return to VIN.
      - serious
      - GA and GB are inputs of the clock driver, which starts each plate edge from the sensed
        gate itself.
-     - ``clock`` testbench margins. RESULT_P1
+     - ``clock`` testbench margins. Met at every corner (see R2).
    * - P2
      - One threshold figure stood for two ramp slopes, so a late threshold on the fast ramp or
        a low one on the slow ramp could pass unseen.
@@ -112,4 +118,4 @@ that the design carries, and the test or run that covers it. A result marked ope
        ``detector.threshold_rise_slow``, with rows of the same limits, corners, temperatures
        and mismatch samples.
      - ``ready_threshold_slow_corners``, ``ready_threshold_slow_mismatch`` and
-       ``ready_threshold_slow_mismatch_all_points`` rows. RESULT_P2
+       ``ready_threshold_slow_mismatch_all_points`` rows. Met at every corner and with mismatch: 0.355 to 0.430 V at 0.5 V/ms.
