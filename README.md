@@ -68,8 +68,9 @@ Project rows from the design review, also from that run:
 | GA at the end of its window | at least 1.7 VIN | 1.74 VIN | fast_hot |
 | Phase change, CLK to the rising gate | at most 2.2 us | 1.49 us | slow_cold |
 
-The whole sign-off run took 30 minutes on 8 cores (158 CPU minutes), of which one startup run
-takes about 8 minutes of one core. The planted fault (the gate phases of the input switches
+`.ci/run` took 32 minutes on 8 cores (176 CPU minutes): 24 minutes for the rows and 8 for the
+planted fault, which reruns one startup testbench. One startup run takes about 8 minutes of one
+core. The planted fault (the gate phases of the input switches
 exchanged at the top level) takes the typical output at 1 ms to 0.509 V and is caught.
 
 ![Start-up at typical](doc/startup_typical.png)
