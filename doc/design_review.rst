@@ -74,7 +74,7 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        of P2 and OUT, and the startup testbench places the kit's vertical PNP at every p+
        diffusion of the odd switch, whose n-well stays on P2.
      - ``fast_hot_own_supply_out``, ``fast_hot_own_supply_ready`` and ``fast_hot_inner_peak``
-       rows, and the substrate current that the startup testbench prints. Met: 1.027 V and READY at 1.00 of OUT at 1 ms, highest inner node 1.071 V. The substrate current peaks at 3.5 uA in the first cycles at typical and averages 0.035 nA over 1 ms.
+       rows, and the substrate current that the startup testbench prints. Met: 1.027 V and READY at 1.00 of OUT at 1 ms, highest inner node 1.071 V. The substrate current peaks at 3.5 uA in the first cycles and averages 0.035 nA over 1 ms at typical. At fast_hot with Vin 0.40 V it peaks at 10.9 uA and averages 3.1 nA.
    * - R8
      - A threshold budget of 40 + 25 + 15 mV filled the 80 mV allowed exactly.
      - moderate
@@ -86,23 +86,23 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        from OUT.
      - moderate
      - PH1 and PH2 overlap high and never overlap low.
-     - ``q_back_out_fc`` printed by the startup testbench at typical. Printed: 67 fC per period at typical, which includes the detector's own supply current.
+     - ``q_back_out_fc`` printed by the startup testbench at typical. Printed: 68 fC in the last period at typical and 495 fC at fast_hot with Vin 0.40 V, which include the detector's own supply current.
    * - R10
      - The runs that CI needs were never counted.
      - moderate
      - One startup run is timed, and runs are planned to end within 30 minutes on 8 cores.
-     - Timing in the README. Met in effect: the ratio at 50 mV is 4.98 at typical, 4.57 at slow_cold and 3.33 at fast_hot with 1.2 MOhm, and a 30 kOhm resistor leaves the backward current unchanged. The 2 nVT target is not reached (see the design notes), and the output rows are met at every corner.0
+     - Timing in the README. Over by 2 minutes: one startup run takes about 8 minutes of one core, and .ci/run took 32 minutes on 8 cores, of which 8 are the planted fault's startup run.
    * - R11
      - The slow_cold budget assumed that every switch drop doubles.
      - moderate
      - Each drop at slow_cold is taken from the switch testbenches at that corner.
-     - The slow_cold column of the error budget. Met in effect: the ratio at 50 mV is 4.98 at typical, 4.57 at slow_cold and 3.33 at fast_hot with 1.2 MOhm, and a 30 kOhm resistor leaves the backward current unchanged. The 2 nVT target is not reached (see the design notes), and the output rows are met at every corner.1
+     - The slow_cold column of the error budget. Open: the slow_cold column is not measured yet.
    * - R12
      - The input power budget left out the booster's gate load and crowbar current.
      - moderate
      - The budget carries 90 nW for the booster and a target of 0.40 uW.
      - ``idle`` testbench, with each block's share through a sense source in its supply.
-       Met in effect: the ratio at 50 mV is 4.98 at typical, 4.57 at slow_cold and 3.33 at fast_hot with 1.2 MOhm, and a 30 kOhm resistor leaves the backward current unchanged. The 2 nVT target is not reached (see the design notes), and the output rows are met at every corner.2
+       Met: 0.108 uW in all at 0.40 V, of which the clock driver takes 98 nW, the booster 8.5 nW and the pump 0.9 nW.
    * - P1
      - The clock driver had no GA or GB input, so it could sense only DN1. At slow_cold PH1
        would rise while GA was still being discharged, and charge would return to VIN.

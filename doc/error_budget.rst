@@ -56,8 +56,8 @@ The terms add up to the settled output exactly, because each is a difference of 
 read in the same run. The load term is inside the measured drops and is given only as an
 estimate.
 
-The startup testbench gives 0.782 V at 1 ms at typical (``signoff sim signoff/firkick.toml
-startup --corner typical --at temp=27 --at vdd=0.3``, schematic), below the settled 0.821 V
+The startup testbench gives 0.781 V at 1 ms at typical (schematic, in the whole sign-off run),
+below the settled 0.821 V
 because 1 ms is about 5.5 time constants of the 50 pF load through the pump's output resistance,
 and the detector draws up to about 35 nA while OUT passes its threshold. The columns at
 slow_cold and fast_hot, which finding R11 asks for, are not measured yet.
