@@ -128,10 +128,36 @@ Release at cold corners is not met
    within the 15 nA budget at fast_hot fixed it. The ``ready_hysteresis`` row stays listed as
    unmet at those points.
 
+Record of attempts at ready_hysteresis
+   Attempt 1, the present detector (release comparator on the upper tap), whole sign-off run of
+   this revision on the schematic: 37.5 to 84.7 mV at seven of the nine points, 112.8 mV at
+   fast_hot 70 C, and no release at slow_cold 0 C. Sizings of the release comparator tried within
+   the 15 nA budget at fast_hot did not give a release at slow_cold 0 C, and their figures were
+   not kept. No further attempt is recorded yet, so the row stays listed.
+
 Timestep too small at the detector's edges
    The detector testbench sets ``abstol=1e-15 chgtol=1e-18`` and ``rshunt=1e12``. The shunts add
    up to about 1 pA a volt on each node, so the supply figures of tens of picoamperes at ss and
    0 C read high by a third or more.
+
+Testbenches
+-----------
+
+The idle testbench read ripple as drift
+   Its first settling check took the peak-to-peak change of OUT in the last 0.1 ms and failed at
+   142 mV, which is the ripple of the unloaded output (about 0.1 pF on OUT), not a drift. The
+   check now compares the one-period mean of OUT at the end of the run with the one 0.1 ms
+   earlier, which moved 0.18 mV.
+
+The vertical PNP on a switched well stopped the run
+   With the kit's pnpMPA placed at the diffusions of the output switches, whose n-wells hang on
+   1 um well switches, every start-up run stopped with a timestep too small at about 40 us. The
+   well switch already keeps those junctions off, so the PNPs stay only on the odd switch,
+   whose n-well sits on P2 and is forward biased during the first cycles.
+
+The settled state missed its CLK edge by rounding
+   The edge time 5 us + 60 x 10 us came out 1e-19 s after the last sample, and the generator
+   refused the run. It now allows 1 ps of rounding.
 
 Tools
 -----
