@@ -5,7 +5,10 @@ BOOT_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/firkick.toml
 SIM := build/signoff/firkick.sim
 
-.PHONY: all venv startup test pytest signoff settle clean
+.PHONY: all venv layout startup test pytest signoff settle crossings clean
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := firkick_booster firkick_pump
 
 all: startup
 
@@ -15,6 +18,13 @@ $(PYTHON): pyproject.toml
 	$(BOOT_PYTHON) -m venv build/venv
 	build/venv/bin/pip install --no-cache-dir --quiet numpy scipy matplotlib pytest
 	touch $@
+
+# drawn cells, from their scripts
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
 # start-up at typical, with its plot
 startup: venv

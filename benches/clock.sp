@@ -5,6 +5,8 @@ Firkick clock driver and booster sequencing
 * level-shifter flip.
 .option method=gear reltol=1e-4 chgtol=1e-16
 
+.include spice/firkick.spice
+
 * generator and clock
 Vgen gen 0 {vdd}
 Rgen gen vin 1k
@@ -24,6 +26,9 @@ Vload_ph1 ph1 ph1_load 0
 Vload_ph2 ph2 ph2_load 0
 xpump vin ph1_load ph2_load ga gb out 0 firkick_pump
 Cout out 0 50p
+
+* routes between the cells
+xroutes vin ph1 ph2 bk1 bk2 dn1 dn2 ga gb out 0 firkick_routes
 
 .control
 save v(out) v(gen) v(vin) v(clk) v(ga) v(gb) v(ph1) v(ph2) v(xclock.doubled)

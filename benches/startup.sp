@@ -15,10 +15,10 @@ Cout out 0 50p
 * vertical PNP of each p+ diffusion in the odd switch n-well, collector on the substrate
 * Emitter areas are the drawn source and drain areas: W times 0.34 um.
 Vsense_substrate substrate 0 0
-xpnp_m2a_p1a substrate xtop.xpump.p2a xtop.xpump.p1a pnpMPA a=34p p=200u
-xpnp_m2a_qa substrate xtop.xpump.p2a xtop.xpump.qa pnpMPA a=34p p=200u
-xpnp_m2b_p1b substrate xtop.xpump.p2b xtop.xpump.p1b pnpMPA a=34p p=200u
-xpnp_m2b_qb substrate xtop.xpump.p2b xtop.xpump.qb pnpMPA a=34p p=200u
+xpnp_m2a_p1a substrate xtop.xpump.va xtop.xpump.p1a pnpMPA a=34p p=200u
+xpnp_m2a_qa substrate xtop.xpump.va xtop.xpump.qa pnpMPA a=34p p=200u
+xpnp_m2b_p1b substrate xtop.xpump.vb xtop.xpump.p1b pnpMPA a=34p p=200u
+xpnp_m2b_qb substrate xtop.xpump.vb xtop.xpump.qb pnpMPA a=34p p=200u
 
 .save v(out) v(ready) i(vsense_out) i(vsense_substrate)
 + v(xtop.xpump.p1a) v(xtop.xpump.p1b) v(xtop.xpump.qa) v(xtop.xpump.qb)

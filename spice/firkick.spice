@@ -5,9 +5,26 @@
 .include firkick_pump.spice
 .include firkick_ready.spice
 
+* Routes between the cells
+* These stay when a cell is drawn, since its extraction covers only its own wires.
+* Metal2 to Metal4 at about 0.1 fF/um.
+.subckt firkick_routes VIN PH1 PH2 BK1 BK2 DN1 DN2 GA GB OUT VSS
+Cw_PH1 PH1 VSS 50f ; 500 um from the driver to two plates
+Cw_PH2 PH2 VSS 50f ; as PH1
+Cw_BK1 BK1 VSS 15f ; 150 um from the driver to the booster
+Cw_BK2 BK2 VSS 15f ; as BK1
+Cw_DN1 DN1 VSS 10f ; 100 um from the driver to the booster
+Cw_DN2 DN2 VSS 10f ; as DN1
+Cw_GA GA VSS 30f ; booster to the input switch and to the driver's sense gates, 300 um
+Cw_GB GB VSS 30f ; as GA
+Cw_OUT OUT VSS 20f ; output switches, detector and pin
+Cw_VIN VIN VSS 20f ; supply of three cells
+.ends firkick_routes
+
 .subckt firkick VIN CLK OUT READY VSS
 xclock VIN CLK GA GB PH1 PH2 BK1 BK2 DN1 DN2 VSS firkick_clock_driver
 xbooster VIN BK1 BK2 DN1 DN2 GA GB VSS firkick_booster
 xpump VIN PH1 PH2 GA GB OUT VSS firkick_pump
 xready OUT READY VSS firkick_ready
+xroutes VIN PH1 PH2 BK1 BK2 DN1 DN2 GA GB OUT VSS firkick_routes
 .ends firkick

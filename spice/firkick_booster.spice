@@ -39,7 +39,5 @@ Cpar_pullup_b_well XB VSS 25f                                   ; as pullup_a
 * wire loads
 Cw_XA XA VSS 10f                                                ; about 100 um of Metal2
 Cw_XB XB VSS 10f                                                ; as XA
-Cw_GA GA VSS 10f                                                ; booster side of the gate net
-Cw_GB GB VSS 10f                                                ; as GA
 
 .ends firkick_booster

@@ -205,11 +205,5 @@ Cpar_doubled_well doubled VSS 150f                                         ; bot
 
 * wire loads
 Cw_doubled doubled VSS 30f                                                 ; rail across the block, about 300 um of Metal2
-Cw_PH1 PH1 VSS 20f                                                         ; driver side of the plate net, 200 um
-Cw_PH2 PH2 VSS 20f                                                         ; as PH1
-Cw_BK1 BK1 VSS 15f                                                         ; about 150 um to the booster
-Cw_BK2 BK2 VSS 15f                                                         ; as BK1
-Cw_DN1 DN1 VSS 10f                                                         ; about 100 um to the booster
-Cw_DN2 DN2 VSS 10f                                                         ; as DN1
 
 .ends firkick_clock_driver
