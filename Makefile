@@ -5,7 +5,7 @@ BOOT_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/firkick.toml
 SIM := build/signoff/firkick.sim
 
-.PHONY: all venv layout startup test pytest signoff settle crossings clean
+.PHONY: all venv layout pictures startup test pytest signoff settle crossings startup-mismatch clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := firkick_booster firkick_pump
@@ -26,6 +26,12 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
+# pictures of the drawn cells for the documents
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/gds/%.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
+
 # start-up at typical, with its plot
 startup: venv
 	signoff sim $(CONFIG) startup --corner typical
@@ -37,14 +43,25 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: venv
-	signoff run $(CONFIG)
+# every configuration, each in turn; a failed one fails the target after the rest have run
+signoff: venv layout
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff: $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # settled node voltages for the spread testbench, from a nominal typical run
 settle: venv
 	signoff sim $(CONFIG) settle --corner typical
 	$(PYTHON) -m firkick.settle $(SIM).settle/spec/settle/typical/settled_run.txt \
 	    --edge 60 --vdd 0.30 --output benches/settled_typical.ic
+
+# crossings of the corners and start-up under mismatch, outside CI
+crossings: venv layout
+	signoff run crossings/firkick_crossings.toml
+
+startup-mismatch: venv layout
+	signoff run crossings/firkick_startup_mismatch.toml
 
 clean:
 	rm -rf build

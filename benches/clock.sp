@@ -27,8 +27,9 @@ Vload_ph2 ph2 ph2_load 0
 xpump vin ph1_load ph2_load ga gb out 0 firkick_pump
 Cout out 0 50p
 
-* routes between the cells
-xroutes vin ph1 ph2 bk1 bk2 dn1 dn2 ga gb out 0 firkick_routes
+* routes and wells
+xloads vin ph1 ph2 bk1 bk2 dn1 dn2 ga gb out xpump.va xpump.vb xpump.wa xpump.wb
++ xbooster.xa xbooster.xb 0 firkick_loads
 
 .control
 save v(out) v(gen) v(vin) v(clk) v(ga) v(gb) v(ph1) v(ph2) v(xclock.doubled)

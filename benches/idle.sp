@@ -17,7 +17,8 @@ xclock vin_clock clk ga gb ph1 ph2 bk1 bk2 dn1 dn2 0 firkick_clock_driver
 xbooster vin_booster bk1 bk2 dn1 dn2 ga gb 0 firkick_booster
 xpump vin_pump ph1 ph2 ga gb out 0 firkick_pump
 xready out ready 0 firkick_ready
-xroutes vin ph1 ph2 bk1 bk2 dn1 dn2 ga gb out 0 firkick_routes
+xloads vin ph1 ph2 bk1 bk2 dn1 dn2 ga gb out xpump.va xpump.vb xpump.wa xpump.wb
++ xbooster.xa xbooster.xb 0 firkick_loads
 
 * main converter enable input, powered from OUT
 xenable enable ready out 0 sg13g2_inv_1

@@ -21,11 +21,12 @@ wrdata nodes.txt all
 destroy all
 delete all
 
-save v(out)
+save v(out) v(vin) v(xtop.ga) v(xtop.gb) v(xtop.ph1) v(xtop.ph2)
 tran 20n 200u
 meas tran vout find v(out) at=200u
 meas tran vout_start find v(out) at=0
 let drift_mv = 1000 * abs(vout - vout_start)
 echo "drift_mv = $&drift_mv"
+wrdata spread.txt v(vin) v(xtop.ga) v(xtop.gb) v(xtop.ph1) v(xtop.ph2)
 .endc
 .end

@@ -24,6 +24,7 @@ xpnp_m2b_qb substrate xtop.xpump.vb xtop.xpump.qb pnpMPA a=34p p=200u
 + v(xtop.xpump.p1a) v(xtop.xpump.p1b) v(xtop.xpump.qa) v(xtop.xpump.qb)
 + v(xtop.xpump.p2a) v(xtop.xpump.p2b) v(xtop.ga) v(xtop.gb)
 + v(xtop.xbooster.xa) v(xtop.xbooster.xb)
++ v(xtop.xpump.wa) v(xtop.xpump.wb) v(xtop.xpump.va) v(xtop.xpump.vb)
 
 .control
 set wr_singlescale
@@ -33,5 +34,6 @@ wrdata startup.txt v(out) v(ready) i(vsense_out) i(vsense_substrate)
 + v(xtop.xpump.p1a) v(xtop.xpump.p1b) v(xtop.xpump.qa) v(xtop.xpump.qb)
 + v(xtop.xpump.p2a) v(xtop.xpump.p2b) v(xtop.ga) v(xtop.gb)
 + v(xtop.xbooster.xa) v(xtop.xbooster.xb)
++ v(xtop.xpump.wa) v(xtop.xpump.wb) v(xtop.xpump.va) v(xtop.xpump.vb)
 .endc
 .end

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a design failure met while building Firkick, with its cause and its fix. The
-figures come from schematic runs of the named testbench, through ``signoff sim``.
+figures come from runs of the named testbench through ``signoff sim``, on the schematic unless a
+note names the extracted booster and pump.
 
 Pump
 ----
@@ -41,10 +42,46 @@ The odd switch's well is forward biased during the first cycles
    M2's source on P1 sits 0.45 to 0.57 V above its n-well on P2 during the first cycles, and
    47 to 157 mV once settled. The kit's MOS model carries the junction current into the well
    but not the vertical PNP's current into the substrate, so the startup testbench places the
-   kit's pnpMPA at every p+ diffusion of M2 and M3 and prints the substrate current.
+   kit's pnpMPA at both p+ diffusions of each M2 and prints the substrate current.
+
+A full well switch on the odd switch cost 0.23 V at fs 70 C
+   M2's source on P1 rises 0.45 to 0.57 V above its n-well on P2 in the first cycles, and the
+   kit's vertical PNP then injects into the substrate (up to 10.9 uA at fast_hot with Vin
+   0.40 V). A well switch like M3's (two 1 um PMOS, the well to the higher of P1 and P2) took
+   the startup output at fs 70 C from 0.785 V to 0.553 V and at typical from 0.786 V to
+   0.753 V (schematic, ``signoff sim`` of the startup testbench). In the transfer phase the drop
+   is below a threshold, so neither switch conducts, the well floats high and M2 loses the
+   forward body bias that carries its small drop. The well is now held at P2 by a 1 um PMOS
+   with its gate on VSS, and a 1 um clamp from P1 lifts it only while P1 is a threshold above
+   P2. This gives 0.783 V at both fs 70 C and typical, and the mean substrate current over
+   1 ms is 0.032 nA at typical and 1.5 nA at fs 70 C.
+
+The extraction carries no n-well junction
+   Magic's IHP extraction leaves the n-well to substrate capacitance out, so once the cells
+   were drawn their wells lost the 17 to 39 fF that the schematic carried. Ideal capacitors
+   in a cell fail LVS, so the top level loads each well of the drawn cells through its
+   hierarchical name (``firkick_loads``), with the value taken from the drawn well's area and
+   edge. Every testbench post checks that each hierarchical name in its netlist reaches a net
+   that exists, because ngspice makes a floating node of one that does not.
 
 Clock driver and booster
 ------------------------
+
+The ratioed latches hung at sf, 0 C
+   Each latch that moves a plate level or CLK onto the doubled rail is a common-gate NMOS at
+   VGS = VIN against a 0.15 um by 2 um PMOS with its gate near 0 V. At sf and 0 C the slow
+   NMOS could not pull the node down against the fast PMOS, PH2's read-low latch hung at
+   mid-rail and the clock testbench stopped at 55.8 us with a timestep too small. The six
+   latch PMOS devices are now 4 um long. The clock testbench then runs at every crossing, and
+   the slowest phase change at slow_cold grows from 1.58 us to 1.74 us against 2.2 us
+   (6 um would give 1.96 us).
+
+The boosted gate level was thin at fast_hot
+   With the routes between the cells moved into the top level and 30 fF on each gate route,
+   GA ended its window at 1.72 VIN at fast_hot, and the lowest of 30 mismatch samples at
+   1.715 VIN, against 1.7. The booster capacitors grew from 3 pF to 3.75 pF (50 um square),
+   which gives 1.777 VIN nominal and 1.765 VIN for the lowest of 30 samples on the extracted
+   booster and pump.
 
 Logic at VIN is too slow at slow_cold
    An sg13_lv_pmos at VSG = 0.30 V carries only 1.4 to 3.5 nA/um at slow_cold, while a long
@@ -158,6 +195,18 @@ The vertical PNP on a switched well stopped the run
 The settled state missed its CLK edge by rounding
    The edge time 5 us + 60 x 10 us came out 1e-19 s after the last sample, and the generator
    refused the run. It now allows 1 ps of rounding.
+
+The substrate current average failed on the record's first sample
+   The startup post averaged the substrate current over a window from the record's first
+   sample to 1 ms, and a rounding of that difference put the window's start a fraction of a
+   nanosecond before the record. The run with a 50 ns maximum step failed on it. The average
+   is now taken over the record itself.
+
+The first settled gate margin could not go negative
+   Its first form looked for the following edge only after the leading one, so an edge out of
+   order read as a missed edge rather than as a negative margin. Each edge is now the first
+   true crossing of its node after a common start, as in the clock testbench, and a unit test
+   holds a case where the plate leads.
 
 Tools
 -----

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from firkick import settle
+from firkick import probes, settle
 from firkick.waveform import (
     MeasurementError,
+    crossing_after,
     figure_line,
     first_rise_through,
     period_average,
@@ -26,7 +27,15 @@ INNER_NODES = (
     "v(xtop.xpump.p1a)", "v(xtop.xpump.p1b)", "v(xtop.xpump.qa)", "v(xtop.xpump.qb)",
     "v(xtop.xpump.p2a)", "v(xtop.xpump.p2b)", "v(xtop.ga)", "v(xtop.gb)",
     "v(xtop.xbooster.xa)", "v(xtop.xbooster.xb)", "v(out)",
+    "v(xtop.xpump.wa)", "v(xtop.xpump.wb)", "v(xtop.xpump.va)", "v(xtop.xpump.vb)",
 )
+# Each switched n-well and the two diffusions it must stay above
+WELLS = {
+    "v(xtop.xpump.wa)": ("v(xtop.xpump.p2a)", "v(out)"),
+    "v(xtop.xpump.wb)": ("v(xtop.xpump.p2b)", "v(out)"),
+    "v(xtop.xpump.va)": ("v(xtop.xpump.p1a)", "v(xtop.xpump.p2a)"),
+    "v(xtop.xpump.vb)": ("v(xtop.xpump.p1b)", "v(xtop.xpump.p2b)"),
+}
 BLOCK_SUPPLIES = {
     "clock_driver": "i(vsupply_clock)",
     "booster": "i(vsupply_booster)",
@@ -47,13 +56,18 @@ def startup(folder, stop=1e-3):
     back = reverse_charge(t, -table["i(vsense_out)"], last, stop)
     substrate = table["i(vsense_substrate)"]
     inner = max(float(table[name].max()) for name in INNER_NODES)
+    late = t >= last
+    forward = {well: float(np.max(np.maximum(table[a][late], table[b][late]) - table[well][late]))
+               for well, (a, b) in WELLS.items()}
     lines = [
         figure_line("vout_1ms", vout),
         figure_line("ready_1ms", value_at(t, ready, stop) / vout),
         figure_line("vmax_inner", inner),
         figure_line("q_back_out_fc", back * 1e15),
         figure_line("i_substrate_peak_na", float(np.abs(substrate).max()) * 1e9),
-        figure_line("i_substrate_mean_na", period_average(t, substrate, stop, stop - t[0], 1) * 1e9),
+        figure_line("i_substrate_mean_na", float(np.trapezoid(substrate, t) / (t[-1] - t[0])) * 1e9),
+        figure_line("output_well_forward_mv", max(forward[w] for w in WELLS if "xpump.w" in w) * 1e3),
+        figure_line("odd_well_forward_mv", max(forward[w] for w in WELLS if "xpump.v" in w) * 1e3),
     ]
     if crossing is not None:
         lines.append(figure_line("time_to_055v", crossing * 1e3))
@@ -106,12 +120,42 @@ def idle(folder, count=10, span=0.1e-3, tolerance=1e-3):
     return lines
 
 
+# Each gap of a phase change: the node that must move first, its direction, then the second
+GAPS = {
+    "margin_ga": ("v(xtop.ga)", False, "v(xtop.ph1)", True),
+    "margin_gb": ("v(xtop.ph2)", False, "v(xtop.gb)", True),
+    "margin_gb_off": ("v(xtop.gb)", False, "v(xtop.ph2)", True),
+    "margin_ga_on": ("v(xtop.ph1)", False, "v(xtop.ga)", True),
+}
+
+
+def gate_margins(table, level, start):
+    """Gaps of every change in microseconds, at 0.1 of the input level, each edge taken as its
+    node's first crossing after the start, so that a negative gap shows an edge out of order."""
+    t = table["time"]
+    threshold = 0.1 * level
+    lines = []
+    for name, (first, first_rises, second, second_rises) in GAPS.items():
+        edges = []
+        for node, rises in ((first, first_rises), (second, second_rises)):
+            instant = crossing_after(t, table[node], threshold, rises, start)
+            if instant is None:
+                raise MeasurementError(f"{name}: {node} never crosses {threshold:g} V after {start:g} s")
+            edges.append(instant)
+        lines.append(figure_line(f"{name}_settled", (edges[1] - edges[0]) * 1e6))
+    return lines
+
+
 def spread(folder, ic_file=Path("benches/settled_typical.ic")):
-    """Check the settled file against the netlist's own nodes."""
+    """Check the settled file against the netlist's own nodes, and the gate margins once settled."""
     probe = read_wrdata(folder / "nodes.txt")
     ic_values = settle.read_ic(Path(ic_file).read_text())
     settle.check_ic(ic_values, settle.circuit_nodes(probe))
-    return [figure_line("ic_nodes", float(len(ic_values)))]
+    table = read_wrdata(folder / "spread.txt", ["v(vin)", *(name for gap in GAPS.values() for name in gap[::2])])
+    level = float(np.mean(table["v(vin)"]))
+    lines = [figure_line("ic_nodes", float(len(ic_values)))]
+    # Start in the quiet middle of a phase, clear of any change.
+    return lines + gate_margins(table, level, table["time"][-1] - 2.2 * PERIOD)
 
 
 BENCHES = {"startup": startup, "detector": detector, "idle": idle, "spread": spread}
@@ -128,6 +172,9 @@ def main(argv=None):
         return 2
     print(f"post: {args.bench} figures from {args.folder}")
     try:
+        deck = Path(args.folder) / "run.sp"
+        count = probes.check_probes(deck)
+        print(f"post: {count} hierarchical probes found in the netlist")
         lines = BENCHES[args.bench](Path(args.folder))
     except MeasurementError as error:
         print(f"post: {args.bench}: {error}", file=sys.stderr)

@@ -99,6 +99,20 @@ def first_rise_through(t, x, level):
     return float(_crossing(t, x, np.full_like(x, level), index))
 
 
+def crossing_after(t, x, level, rising, after):
+    """First instant after a given time at which x crosses a level upwards (or downwards), or None.
+
+    A signal that is already beyond the level at that time must first come back across it.
+    """
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    beyond = x >= level if rising else x <= level
+    entering = np.nonzero((t[1:] > after) & beyond[1:] & ~beyond[:-1])[0]
+    if entering.size == 0:
+        return None
+    index = int(entering[0]) + 1
+    return max(float(_crossing(t, x, np.full_like(x, level), index)), after)
+
+
 def _window(t, x, start, stop):
     """Samples of x between two instants, with interpolated end points."""
     if start < t[0] or stop > t[-1] or stop <= start:

@@ -43,8 +43,8 @@ Xstart_b VIN VIN fly_b VSS sg13_lv_nmos w=2u l=1u ng=1                     ; as 
 * so no inverter at VIN is needed for the complement.
 Xclk_high clk_high_n CLK VSS VSS sg13_lv_nmos w=2u l=1u ng=1               ; beats the 0.15 um pull-up several times over at slow_cold
 Xclk_low clk_low_n VIN CLK VSS sg13_lv_nmos w=2u l=1u ng=1                 ; as clk_high
-Xclk_high_p clk_high_n clk_low_n doubled doubled sg13_lv_pmos w=0.15u l=2u ng=1 ; weakest pull-up, keeps the contention charge small
-Xclk_low_p clk_low_n clk_high_n doubled doubled sg13_lv_pmos w=0.15u l=2u ng=1  ; as clk_high_p
+Xclk_high_p clk_high_n clk_low_n doubled doubled sg13_lv_pmos w=0.15u l=4u ng=1 ; L 4 um so the 1 um common-gate reader still wins at sf 0 C, where 2 um hung the latch
+Xclk_low_p clk_low_n clk_high_n doubled doubled sg13_lv_pmos w=0.15u l=4u ng=1  ; as clk_high_p
 Xphase1_p phase1 clk_high_n doubled doubled sg13_lv_pmos w=1u l=0.25u ng=1 ; logic gate, PMOS three times the NMOS width
 Xphase1_n phase1 clk_high_n VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1       ; logic gate, L=0.25 um is four times stronger than 0.13 um
 Xphase2_p phase2 phase1 doubled doubled sg13_lv_pmos w=1u l=0.25u ng=1     ; logic gate
@@ -60,8 +60,8 @@ Xph1_high_in ph1_high_n PH1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1            ; rea
 Xph1_low_in ph1_low_mid VIN PH1 VSS sg13_lv_nmos w=1u l=2u ng=1            ; reads low at 0.15 VIN at slow_cold, 0.45 VIN at fast_hot
 Xph1_low_enable ph1_low_n ph1_down ph1_low_mid VSS sg13_lv_nmos w=1u l=0.25u ng=1 ; switch only, gate at the doubled rail
 Xph1_low_keep ph1_low_n ph1_high_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1  ; keeper, far weaker than ph1_low_p
-Xph1_high_p ph1_high_n ph1_low_n doubled doubled sg13_lv_pmos w=0.15u l=2u ng=1 ; as clk_high_p
-Xph1_low_p ph1_low_n ph1_high_n doubled doubled sg13_lv_pmos w=0.15u l=2u ng=1  ; as clk_high_p
+Xph1_high_p ph1_high_n ph1_low_n doubled doubled sg13_lv_pmos w=0.15u l=4u ng=1 ; as clk_high_p
+Xph1_low_p ph1_low_n ph1_high_n doubled doubled sg13_lv_pmos w=0.15u l=4u ng=1  ; as clk_high_p
 Xph1_sensed_p ph1_high ph1_high_n doubled doubled sg13_lv_pmos w=1u l=0.25u ng=1 ; logic gate
 Xph1_sensed_n ph1_high ph1_high_n VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 ; logic gate
 
@@ -70,8 +70,8 @@ Xph2_high_in ph2_high_n PH2 VSS VSS sg13_lv_nmos w=1u l=2u ng=1            ; as 
 Xph2_low_in ph2_low_mid VIN PH2 VSS sg13_lv_nmos w=1u l=2u ng=1            ; as ph1_low_in
 Xph2_low_enable ph2_low_n ph2_down ph2_low_mid VSS sg13_lv_nmos w=1u l=0.25u ng=1 ; as ph1_low_enable
 Xph2_low_keep ph2_low_n ph2_high_n VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1  ; as ph1_low_keep
-Xph2_high_p ph2_high_n ph2_low_n doubled doubled sg13_lv_pmos w=0.15u l=2u ng=1 ; as clk_high_p
-Xph2_low_p ph2_low_n ph2_high_n doubled doubled sg13_lv_pmos w=0.15u l=2u ng=1  ; as clk_high_p
+Xph2_high_p ph2_high_n ph2_low_n doubled doubled sg13_lv_pmos w=0.15u l=4u ng=1 ; as clk_high_p
+Xph2_low_p ph2_low_n ph2_high_n doubled doubled sg13_lv_pmos w=0.15u l=4u ng=1  ; as clk_high_p
 Xph2_sensed_p ph2_high ph2_high_n doubled doubled sg13_lv_pmos w=1u l=0.25u ng=1 ; logic gate
 Xph2_sensed_n ph2_high ph2_high_n VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 ; logic gate
 

@@ -9,11 +9,13 @@ XRA QA P2A VSS rhigh w=0.5u l=40u b=8 ; 1.1 MOhm; output is flat from 0.55 to 2.
 XC2A P2A PH2 cap_cmim w=57.7u l=57.7u ; 5 pF, bottom plate on the phase
 XM3A OUT P2B P2A WA sg13_lv_pmos w=80u l=0.5u ng=16 ; empties C2A into OUT at VSG = VIN; 80 um gives the best slow_cold output, wider only starts faster
 
-* branch A well switches
-* M2's source on P1A rises 0.45 to 0.57 V above P2A in the first cycles, which would
-* forward bias a well tied to P2A and inject into the substrate. VA follows the higher.
-XMVA1 VA P2A P1A VA sg13_lv_pmos w=1u l=0.5u ng=1 ; ties the well to P1A while P1A is the higher, carries only well charge
-XMVA2 VA P1A P2A VA sg13_lv_pmos w=1u l=0.5u ng=1 ; ties the well to P2A in the blocking phase
+* branch A well ties
+* M2 needs its well near P2A, because the forward body bias carries its small drop.
+* A full well switch left VA floating between them and cost 0.23 V of output at fs 70 C.
+* In the first cycles P1A rises 0.45 to 0.57 V above P2A, so a clamp then lifts VA
+* towards P1A and bounds the injection into the substrate.
+XMVA1 VA P2A P1A VA sg13_lv_pmos w=1u l=0.5u ng=1 ; clamp, on only while P1A is a threshold above P2A
+XMVA2 VA VSS P2A VA sg13_lv_pmos w=1u l=0.5u ng=1 ; holds VA at P2A, weaker than the clamp while P2A is low
 XMWA1 WA OUT P2A WA sg13_lv_pmos w=1u l=0.5u ng=1 ; ties the well to P2A while OUT is low, carries only well charge
 XMWA2 WA P2A OUT WA sg13_lv_pmos w=1u l=0.5u ng=1 ; ties the well to OUT once OUT is the higher
 
@@ -25,39 +27,10 @@ XRB QB P2B VSS rhigh w=0.5u l=40u b=8 ; as RA
 XC2B P2B PH1 cap_cmim w=57.7u l=57.7u ; as C2A
 XM3B OUT P2A P2B WB sg13_lv_pmos w=80u l=0.5u ng=16 ; as M3A
 
-* branch B well switches
+* branch B well ties
 XMVB1 VB P2B P1B VB sg13_lv_pmos w=1u l=0.5u ng=1 ; as MVA1
-XMVB2 VB P1B P2B VB sg13_lv_pmos w=1u l=0.5u ng=1 ; as MVA2
+XMVB2 VB VSS P2B VB sg13_lv_pmos w=1u l=0.5u ng=1 ; as MVA2
 XMWB1 WB OUT P2B WB sg13_lv_pmos w=1u l=0.5u ng=1 ; as MWA1
 XMWB2 WB P2B OUT WB sg13_lv_pmos w=1u l=0.5u ng=1 ; as MWA2
-
-* plate parasitics
-* The kit's cap_cmim carries neither plate parasitic. The bottom plate is a Metal5
-* sheet of about 60 um square (7.1 aF/um2 and 27.5 aF/um to substrate), and the
-* top plate sees substrate only through its TopMetal1 strap.
-Cpar_C1A_bot PH1 VSS 35f ; 3600 um2 and 240 um of Metal5 edge
-Cpar_C2B_bot PH1 VSS 35f ; as C1A
-Cpar_C1B_bot PH2 VSS 35f ; as C1A
-Cpar_C2A_bot PH2 VSS 35f ; as C1A
-Cpar_C1A_top P1A VSS 10f ; 60 um TopMetal1 strap and via landing
-Cpar_C1B_top P1B VSS 10f ; as C1A
-Cpar_C2A_top P2A VSS 10f ; as C1A
-Cpar_C2B_top P2B VSS 10f ; as C1A
-
-* n-well to substrate
-* The PMOS model has no well junction, so each well carries its own estimate at
-* 0.07 fF/um2 and 0.47 fF/um.
-Cpar_M2A_well VA VSS 40f ; 180 um2 and 54 um of well edge around ten 10 um fingers
-Cpar_M2B_well VB VSS 40f ; as M2A
-Cpar_WA_well WA VSS 40f ; 180 um2 and 58 um of well edge, M3A and its well switch
-Cpar_WB_well WB VSS 40f ; as WA
-
-* wire loads
-Cw_P1A P1A VSS 15f ; 150 um of Metal2 to Metal4 at 0.1 fF/um
-Cw_P1B P1B VSS 15f ; as P1A
-Cw_P2A P2A VSS 15f ; as P1A
-Cw_P2B P2B VSS 15f ; as P1A
-Cw_QA QA VSS 5f ; local strap from M2A to RA
-Cw_QB QB VSS 5f ; as QA
 
 .ends firkick_pump

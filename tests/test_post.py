@@ -24,6 +24,10 @@ def startup_columns(p2a_peak, p2b_peak):
         columns.setdefault(name, np.full_like(t, 0.3))
     columns["v(xtop.xpump.p2a)"] = np.full_like(t, p2a_peak)
     columns["v(xtop.xpump.p2b)"] = np.full_like(t, p2b_peak)
+    columns["v(xtop.xpump.wa)"] = np.full_like(t, p2a_peak)
+    columns["v(xtop.xpump.wb)"] = np.full_like(t, p2b_peak)
+    columns["v(xtop.xpump.va)"] = np.full_like(t, p2a_peak)
+    columns["v(xtop.xpump.vb)"] = np.full_like(t, p2b_peak)
     return columns
 
 
@@ -145,3 +149,58 @@ def test_garbled_settled_file_fails():
 def test_circuit_nodes_drop_currents_and_device_nodes():
     names = ["time", "out", "vgen#branch", "n.xtop.xm1.nsg13_lv_nmos#gp", "xtop.xpump.p1a", "time"]
     assert settle.circuit_nodes(names) == ["out", "xtop.xpump.p1a"]
+
+
+@pytest.mark.parametrize("branch, other", [("a", "b"), ("b", "a")])
+def test_startup_well_forward_bias_in_both_branches(tmp_path, branch, other):
+    columns = startup_columns(1.0, 1.0)
+    t = columns["time"]
+    # Let one output well sag 80 mV below P2 in the last period only, and one odd-switch
+    # well 30 mV below P1 earlier, which must not count.
+    columns[f"v(xtop.xpump.w{branch})"] = np.where(t > 0.995e-3, 0.92, 1.0)
+    columns[f"v(xtop.xpump.p1{other})"] = np.where(t < 0.5e-3, 1.03, 0.3)
+    write_table(tmp_path / "startup.txt", columns)
+    values = figures(post.startup(tmp_path))
+    assert values["output_well_forward_mv"] == pytest.approx(80.0, abs=0.01)
+    assert values["odd_well_forward_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def change_table(ga_fall, ph1_rise, ph2_fall, gb_rise):
+    """One phase-2 to phase-1 change and its mirror, 0.3 V input, 10 ns edges."""
+    t = np.linspace(0, 20e-6, 20001)
+
+    def edge(at, rising, high):
+        ramp = np.clip((t - at) / 10e-9, 0, 1)
+        return high * (ramp if rising else 1 - ramp)
+
+    return {
+        "time": t, "v(vin)": np.full_like(t, 0.3),
+        "v(xtop.ga)": edge(ga_fall, False, 0.55) + edge(15.3e-6, True, 0.55),
+        "v(xtop.ph1)": edge(ph1_rise, True, 0.3) - edge(15.1e-6, True, 0.3),
+        "v(xtop.ph2)": edge(ph2_fall, False, 0.3) + edge(15.0e-6, True, 0.3),
+        "v(xtop.gb)": edge(gb_rise, True, 0.55) - edge(14.9e-6, True, 0.55),
+    }
+
+
+def test_gate_margins_known_answer():
+    table = change_table(ga_fall=5.0e-6, ph1_rise=5.2e-6, ph2_fall=5.5e-6, gb_rise=5.9e-6)
+    values = figures(post.gate_margins(table, 0.3, 4e-6))
+    # Each gap runs between the crossings of 0.03 V, 9.45 ns or 1 ns into a 10 ns edge of
+    # 0.55 V, and 9 ns or 0.55 ns into one of 0.3 V.
+    assert values["margin_ga_settled"] == pytest.approx(0.2 + 0.001 - 0.00945, abs=1e-4)
+    assert values["margin_gb_settled"] == pytest.approx(0.4 + 0.00055 - 0.009, abs=1e-4)
+    assert values["margin_gb_off_settled"] == pytest.approx(0.1 + 0.001 - 0.00945, abs=1e-4)
+    assert values["margin_ga_on_settled"] == pytest.approx(0.2 + 0.00055 - 0.009, abs=1e-4)
+
+
+def test_gate_margin_negative_when_the_plate_leads():
+    table = change_table(ga_fall=5.0e-6, ph1_rise=4.9e-6, ph2_fall=5.5e-6, gb_rise=5.9e-6)
+    values = figures(post.gate_margins(table, 0.3, 4e-6))
+    assert values["margin_ga_settled"] == pytest.approx(-0.1 + 0.001 - 0.00945, abs=1e-4)
+
+
+def test_gate_margins_fail_without_a_change():
+    table = change_table(5.0e-6, 5.2e-6, 5.5e-6, 5.9e-6)
+    table["v(xtop.ga)"] = np.full_like(table["time"], 0.55)
+    with pytest.raises(MeasurementError, match="margin_ga"):
+        post.gate_margins(table, 0.3, 4e-6)
