@@ -5,7 +5,7 @@ BOOT_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/firkick.toml
 SIM := build/signoff/firkick.sim
 
-.PHONY: all venv layout pictures startup test pytest signoff settle crossings startup-mismatch clean
+.PHONY: all venv layout pictures startup test pytest signoff settle budget crossings startup-mismatch clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := firkick_booster firkick_pump
@@ -33,9 +33,10 @@ doc/%.png: build/gds/%.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # start-up at typical, with its plot
-startup: venv
-	signoff sim $(CONFIG) startup --corner typical
-	$(PYTHON) -m firkick.plot $(SIM).startup/spec/startup/typical/startup.txt build/startup_typical.png
+startup: venv layout
+	signoff sim $(CONFIG) startup --corner typical --at temp=27 --at vdd=0.3 --out build/startup
+	$(PYTHON) -m firkick.plot build/startup/spec/startup/typical*/startup.txt build/startup_typical.png \
+	    --title "Start-up into 50 pF, Vin 0.30 V, typical, 27 C (extracted booster and pump)"
 
 # every test: measurement code, then the whole sign-off
 test: pytest signoff
@@ -43,18 +44,29 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-# every configuration, each in turn; a failed one fails the target after the rest have run
+# every configuration; the small ones run beside the whole circuit's, whose log follows theirs
 signoff: venv layout
-	status=0; for config in signoff/*.toml; do \
+	mkdir -p build
+	signoff run $(CONFIG) > build/signoff_firkick.log 2>&1 & main=$$!; \
+	status=0; for config in signoff/firkick_*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "signoff: $$config"; signoff run $$config || status=1; \
-	done; exit $$status
+	    echo "signoff: $$config"; signoff run -j 2 $$config || status=1; \
+	done; \
+	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
+	cat build/signoff_firkick.log; exit $$status
 
 # settled node voltages for the spread testbench, from a nominal typical run
-settle: venv
+settle: venv layout
 	signoff sim $(CONFIG) settle --corner typical
 	$(PYTHON) -m firkick.settle $(SIM).settle/spec/settle/typical/settled_run.txt \
 	    --edge 60 --vdd 0.30 --output benches/settled_typical.ic
+
+# terms of the output equation at the three corners, Vin 0.30 V
+budget: venv layout
+	for corner in typical slow_cold fast_hot; do \
+	    signoff sim $(CONFIG) settle --corner $$corner --at vdd=0.3 --out build/budget/$$corner && \
+	    $(PYTHON) -m firkick.budget build/budget/$$corner/spec/settle/*/settled_run.txt || exit 1; \
+	done
 
 # crossings of the corners and start-up under mismatch, outside CI
 crossings: venv layout

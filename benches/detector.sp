@@ -25,7 +25,7 @@ cenable enable 0 5f
 
 * The default abstol of 1 pA stops Newton early on picoampere nodes and ends the run with
 * a timestep too small at the switching edges, so current and charge tolerances are tightened.
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
 .save v(out) v(ready) i(vgen)
 
 .control

@@ -136,46 +136,68 @@ Timestep too small at level-shifter flips
 Ready detector
 --------------
 
-A threshold set by one threshold voltage spreads too far
-   Every form set by a single threshold voltage spread by 130 to 180 mV over the corners. The
-   difference |Vtp| - Vtn spreads only 124 to 140 mV but is only about 0.13 V, so the
-   detector compares it against a third of OUT. Three equal long diode-connected PMOS devices
-   divide OUT into taps at OUT / 3 and 2 OUT / 3. A PMOS stack sees OUT less the lower tap and
-   an NMOS stack sees the tap itself, which gives a rising threshold near 3 (|Vtp| - Vtn).
+The threshold leaned on NMOS and PMOS together
+   The first detector set its threshold near 3 (|Vtp| - Vtn), which cancels only while both
+   device types move together. At sf and 0 C it read 0.318 V on the 5 V/ms ramp and 0.265 V on
+   the 0.5 V/ms ramp, and at fs and 70 C 0.564 and 0.550 V. The detector now compares two
+   sides of one NMOS pair built from the same 0.6 um by 10 um finger, one gated by OUT / 3 and
+   one by VSS, so the threshold voltage cancels in their current ratio. READY sets where
+   exp(T1 / n VT) reaches the ratio of the two sides, about 3 n VT ln 45 on OUT, and sf and fs
+   then fall between ss and ff. The threshold rises with temperature, about 75 mV from 0 to
+   70 C, because no process-stable term that falls with temperature is available from NMOS
+   alone.
 
-The taps divide by capacitance on a ramp
-   At ss and 0 C the divider carries sub-picoampere currents, so on any ramp the taps follow the
-   capacitive division. Adding the estimated n-well capacitance without balancing it moved the
-   threshold by about -70 mV. Each tap now carries a small PMOS capacitor to OUT that balances
-   its other loads.
+The release ran on leakage
+   The first release comparator set a subthreshold PMOS against an NMOS at VGS = 0, whose
+   ratio moves by decades, so READY never fell at ss 0 C and sf 0 C. READY now shorts one of
+   three series sections of the OUT / 3 side, which puts the release 3 n VT ln 1.5 below the
+   set and makes it track the set. After the set the pair runs on its tail at VGS = 0, a few
+   picoamperes at the cold corners, so a 0.94 pF capacitor from OUT drives extra tail current
+   through an NMOS while OUT falls. That gives 4.7 nA on the 5 V/ms ramp and nothing at a hold.
 
-Turning the comparator off through READY chattered
-   Every version that switched the rising comparator off from READY chattered or stalled half
-   way, because that path is a negative feedback loop. The comparator output now latches itself
-   and cuts its own NMOS stack, and a separate comparator on the upper tap releases it.
+Long NMOS are nearly native in this kit
+   At L = 10 um an sg13_lv_nmos carries about 100 pA per square at VGS near -0.05 V, and
+   0.7 nA per 0.3 um finger at ff 70 C. Any device with its gate at OUT is then in strong
+   inversion near 0.4 V, so the comparator works from the OUT / 3 tap.
 
-READY started above OUT / 2
-   While OUT was a few millivolts, READY sat above OUT / 2 and the threshold read near 0 V. A
-   junction capacitor on READY and a leaky three-device stack to VSS keep it below.
+MOS capacitors made a poor tap divider
+   Their capacitance moves with bias and their gate leakage pulled the DC ratio of OUT / 3 to
+   0.15 at ss 0 C. A MIM chain of 380 fF a segment now sets the ratio on a ramp, and the three
+   diode-connected PMOS devices hold it at DC, so T1 reads 0.333 OUT on both ramps.
 
-Release at cold corners is not met
-   The release comparator runs on leakage, because it is the only part that still draws current
-   at OUT = 0.7 V. At ss and 0 C its currents are picoamperes, and READY does not fall on the way
-   down on the 0.5 V/ms ramp, nor on the 5 V/ms ramp at tt 0 C, ss 0 C and ss 27 C. No sizing
-   within the 15 nA budget at fast_hot fixed it. The ``ready_hysteresis`` row stays listed as
-   unmet at those points.
+A mirror gate that starts at VSG = 0 cannot settle on a 5 V/ms ramp
+   Every version whose pull-up mirror copied a reference current set READY near 0.2 V. The
+   mirror now copies the side whose current grows with OUT, so a slow mirror only delays the
+   set.
 
-Record of attempts at ready_hysteresis
-   Attempt 1, the present detector (release comparator on the upper tap), whole sign-off run of
-   this revision on the schematic: 37.5 to 84.7 mV at seven of the nine points, 112.8 mV at
-   fast_hot 70 C, and no release at slow_cold 0 C. Sizings of the release comparator tried within
-   the 15 nA budget at fast_hot did not give a release at slow_cold 0 C, and their figures were
-   not kept. No further attempt is recorded yet, so the row stays listed.
+READY started high at sf
+   While OUT was below 20 mV a short output PMOS leaked more than the short NMOS pulled down.
+   Two long NMOS in series from READY to VSS and a 1 um long output PMOS keep READY low.
 
-Timestep too small at the detector's edges
-   The detector testbench sets ``abstol=1e-15 chgtol=1e-18`` and ``rshunt=1e12``. The shunts add
-   up to about 1 pA a volt on each node, so the supply figures of tens of picoamperes at ss and
-   0 C read high by a third or more.
+The testbench shunts are gone
+   The detector testbench no longer sets ``rshunt``. With and without the 1 TOhm shunts the
+   slow-ramp thresholds at 0 C agree within 7 mV and the supply current within about 3 %, and
+   every run still converges.
+
+Record of attempts at the 5 V/ms hysteresis at ss 0 C
+   On the 5 V/ms ramp at ss and 0 C both edges lag, because the pair and its mirror carry only
+   picoamperes, and the hysteresis exceeds 100 mV. Each attempt below is a ``signoff sim``
+   run of the detector testbench on the schematic.
+
+   1. Falling-ramp tail boost, kept: from no release to 152 mV. Raising its capacitor from 0.3
+      to 0.94 pF improved it steadily.
+   2. Mirror gate capacitor 6 or 6.5 um square in place of 5.5 um: 143 or 119 mV at ss 0 C,
+      but the hysteresis at sf 0 C fell to 32 or 10 mV and its threshold towards 0.32 V.
+   3. Larger mirror fingers (1.4 um by 2.8 um) with a 6 to 8 um capacitor: no size held both
+      ss 0 C and sf 27 C.
+   4. First output inverter at 0.6 um by 0.26 um: 108 to 131 mV at ss 0 C, but 27 mV at sf 0 C.
+   5. A rising-ramp tail boost mirrored from the same capacitor: 176 mV at ss 0 C, and the
+      typical 0 C hysteresis rose from 86 to 113 mV.
+   6. First inverter NMOS 0.45 or 0.6 um wide (kept at 0.6 um): 149 and 148 mV at ss 0 C. It
+      lowers the mean plus three sigma of the 5 V/ms threshold at ss 0 C from 0.482 V to
+      0.472 V, which keeps the locked mismatch row within its 0.48 V.
+
+   The ``ready_hysteresis_fast`` row stays listed as unmet at ss 0 C.
 
 Testbenches
 -----------

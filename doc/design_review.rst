@@ -119,3 +119,79 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        and mismatch samples.
      - ``ready_threshold_slow_corners``, ``ready_threshold_slow_mismatch`` and
        ``ready_threshold_slow_mismatch_all_points`` rows. Met at every corner and with mismatch: 0.355 to 0.430 V at 0.5 V/ms.
+   * - C1
+     - The ready threshold, about 3 (|Vtp| - Vtn), cancels only while NMOS and PMOS move
+       together. At sf, 0 C it was 0.318 V on the 5 V/ms ramp and 0.265 V on the 0.5 V/ms ramp,
+       and at fs, 70 C 0.564 and 0.550 V.
+     - serious
+     - DETECTOR_FIX
+     - ``skew_ready_threshold_mismatch`` and ``skew_ready_threshold_slow_mismatch`` rows in
+       ``signoff/firkick_skew.toml``, 30 samples at sf and fs from 0 to 70 C, beside the rows
+       at tt, ss and ff. C1_RESULT
+   * - C2
+     - The release comparator ran on leakage. READY never fell at ss 0 C and sf 0 C, the
+       hysteresis was 113 mV at ff 70 C, and the testbench's 1 TOhm shunts added currents of
+       the size that the cold corners judge.
+     - serious
+     - DETECTOR_RELEASE_FIX
+     - ``ready_hysteresis`` and ``ready_hysteresis_fast`` rows at every corner from 0 to 70 C,
+       and ``skew_ready_hysteresis`` and ``skew_ready_hysteresis_slow`` at sf and fs.
+       C2_RESULT
+   * - C3
+     - Every ratioed latch of the clock driver set a 1 um common-gate NMOS at VGS = VIN against
+       a 0.15 um by 2 um PMOS. At sf, 0 C the PH2 read-low latch hung at mid-rail and the clock
+       testbench stopped at 55.8 us, the startup testbench at 125.7 us.
+     - serious
+     - The six latch pull-ups are 4 um long, so the reader wins at sf and the phase change at
+       slow_cold stays within its budget.
+     - The clock rows of ``signoff/firkick_skew.toml`` at sf and fs, 0 and 70 C. C3_RESULT
+   * - C4
+     - The estimates of the routes between the cells sat inside the cells and would vanish
+       once a cell was drawn, and GA's route to the driver's sense gates was estimated nowhere.
+     - serious
+     - Every route between the cells is an estimated load in the top level (``firkick_loads``),
+       30 fF on each gate route, and the booster capacitors grew from 3 to 3.75 pF. The
+       extraction carries no n-well junction, so the same subcircuit loads each drawn well.
+     - ``booster_high_level`` and ``mismatch_booster_high_level`` rows on the extracted booster
+       and pump with those loads. C4_RESULT
+   * - C5
+     - The model would take its parameters from testbenches unlike the circuit.
+     - serious
+     - Open: the model is not built yet, and its parameters are to come from runs of the real
+       driver, booster and pump with the 1 kOhm generator.
+     - ``model_agreement`` at every corner, listed in ``signoff/pending`` until the model is
+       built.
+   * - C6
+     - A probe by hierarchical name on a net that the extracted netlist names otherwise makes a
+       new, floating node, and a row read there passes on nothing.
+     - moderate
+     - Every probed net is labelled in the layout, and each testbench post checks that every
+       hierarchical name in the simulated netlist, probes and loads alike, reaches a net that
+       exists.
+     - Unit tests with a netlist that lacks a probed net, an instance and a loaded inner net.
+       C6_RESULT
+   * - C7
+     - The gate margins were read at 0.1 VIN, while M1 stops returning charge once GA is below
+       about VIN, so the physical figure was unbounded.
+     - moderate
+     - A row bounds the charge returned to the generator per period at 0.1 pC, which is 10 nA
+       at 100 kHz, the load that the error budget allows the detector and the leakage
+       together. The spread testbench prints the margins once settled.
+     - ``back_charge`` at every corner, ``mismatch_back_charge`` with 30 samples at fast_hot, and
+       the margins with 30 samples there. C7_RESULT
+   * - C8
+     - In the settled state M3A's well sat at 0.717 V while P2A and OUT were at 0.821 V.
+     - moderate
+     - Rechecked on the extracted pump. The startup testbench prints the largest forward bias
+       of each switched well over the last period.
+     - ``output_well_forward_mv`` printed by the startup testbench. C8_RESULT
+   * - C9
+     - The startup testbench stopped at fs 70 C and sf 0 C at the vertical PNP of M2, whose
+       n-well on P2 is forward biased by 0.45 to 0.57 V in the first cycles.
+     - serious
+     - The stop at sf 0 C was the hung latch of C3. A full well switch on M2 cost 0.23 V of
+       output at fs 70 C, so M2's well is held at P2 by a 1 um tie and lifted towards P1 by a
+       1 um clamp only while P1 is a threshold above P2.
+     - ``substrate_current`` at every corner and ``fast_hot_own_supply_substrate`` bound the
+       mean substrate current at 10 nA, and the crossings (``make crossings``) run the startup
+       testbench to the end at every crossing. C9_RESULT

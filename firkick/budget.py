@@ -10,17 +10,24 @@ from firkick.waveform import MeasurementError, read_wrdata, value_at
 COLUMNS = ("vin", "out", "xtop.ph1", "xtop.ph2", "xtop.xpump.p1a", "xtop.xpump.p2a")
 
 
-def terms(table, phase1_end, phase2_end, edge=0.3e-6):
+def terms(table, phase1_end, phase2_end, period=10e-6):
     """Drops and coupling losses of branch A, in volts, which add up to the output.
 
     phase2_end is the start of the CLK rising edge that ends phase 2, and phase1_end the start of
-    the falling edge that ends the phase 1 after it. Each pump node's peak is read one plate edge
-    after the change that lifts its plate.
+    the falling edge that ends the phase 1 after it. Each pump node's peak is its highest value
+    in the half period after the change that lifts its plate, so a slow change at a slow corner
+    is still read at its top.
     """
     t = table["time"]
 
     def at(name, instant):
         return value_at(t, table[name], instant)
+
+    def peak(name, start):
+        inside = (t >= start) & (t <= start + period / 2)
+        if not inside.any():
+            raise MeasurementError(f"no sample of {name} in the half period after {start:g} s")
+        return float(table[name][inside].max())
 
     vin = float(np.mean(table["vin"]))
     swing = 0.5 * ((at("xtop.ph1", phase1_end) - at("xtop.ph1", phase2_end))
@@ -29,9 +36,9 @@ def terms(table, phase1_end, phase2_end, edge=0.3e-6):
         raise MeasurementError("the plates do not swing as the named phase ends say")
 
     p1_low = at("xtop.xpump.p1a", phase2_end)
-    p1_peak = at("xtop.xpump.p1a", phase2_end + edge)
+    p1_peak = peak("xtop.xpump.p1a", phase2_end)
     p2_low = at("xtop.xpump.p2a", phase1_end)
-    p2_peak = at("xtop.xpump.p2a", phase1_end + edge)
+    p2_peak = peak("xtop.xpump.p2a", phase1_end)
     out = at("out", phase1_end + 5e-6)
 
     return {

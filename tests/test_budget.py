@@ -39,3 +39,17 @@ def test_swapped_phase_ends_fail():
     table, _ = settled_period()
     with pytest.raises(MeasurementError):
         budget.terms(table, phase1_end=595e-6, phase2_end=600e-6)
+
+
+def test_slow_change_is_read_at_its_top():
+    table, out = settled_period()
+    t = table["time"]
+    # Let P2A climb to its top over 1.5 us after the change, as at slow_cold.
+    climb = np.clip((t - 600.1e-6) / 1.5e-6, 0, 1)
+    phase2 = (t >= 600.1e-6)
+    top = table["xtop.xpump.p2a"].max()
+    low = table["xtop.xpump.p2a"].min()
+    table["xtop.xpump.p2a"] = np.where(phase2, low + climb * (top - low), table["xtop.xpump.p2a"])
+    values = budget.terms(table, phase1_end=600e-6, phase2_end=595e-6)
+    assert values["output_switch_drop"] == pytest.approx(0.03, abs=1e-6)
+    assert values["stage2_coupling_loss"] == pytest.approx(0.028, abs=1e-6)
