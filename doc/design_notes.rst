@@ -230,6 +230,12 @@ The first settled gate margin could not go negative
    true crossing of its node after a common start, as in the clock testbench, and a unit test
    holds a case where the plate leads.
 
+The startup runs outgrew their time-out on a loaded machine
+   The extracted pump and booster are simulated finger by finger, so one startup run takes about
+   11 minutes of an idle core and 12 to 20 of a loaded one, against the 20 minutes that the
+   testbench allowed. Runs made beside other work were stopped by signoff. The startup and settle
+   testbenches now allow 45 minutes, the idle testbench 30 and the spread testbench 20.
+
 Tools
 -----
 

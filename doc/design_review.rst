@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan of Firkick was reviewed before any circuit was drawn, and again later on the port table
-and the detector rows. Each row below gives the failing case that was shown, its severity, the fix
+and the detector rows (R and P). The first whole circuit was reviewed on its schematic at the
+three corners (C). Each row below gives the failing case that was shown, its severity, the fix
 that the design carries, and the test or run that covers it. A result marked open has no run yet.
-Every result comes from the schematic, in the whole ``signoff run signoff/firkick.toml`` of this
-revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of the
-``odd_switch`` and ``input_switch`` testbenches at the three corners.
+Every result comes from one clean-clone run of ``.ci/run`` on this revision, with the booster and
+the pump extracted and the clock driver and the detector on their schematics, except where a row
+names another run. R1 and the C_GA of R3 come from ``signoff sim`` runs of the ``odd_switch``
+and ``input_switch`` testbenches at the three corners on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +35,7 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
      - Each pseudo-inverter pull-down has its own phase (DN1, DN2), and every change runs gate
        down, plate up, plate down, gate up, each step sensed on the node that it drives.
      - ``clock`` testbench: both margins positive at every corner, and the charge returned to
-       VIN per period. Met: the smallest margin is 2.4 ns at fast_hot with the real pump as the load, and 0.028 pC returns to VIN per period at typical.
+       VIN per period. Met: the smallest margin is 2.4 ns at fast_hot with the real pump as the load, and 0.026 pC returns to VIN per period at typical.
    * - R3
      - With a 2 pF booster capacitor the boosted gate reaches only 1.36 VIN at slow_cold, and the
        input switch does not refill C1 within its window.
@@ -41,13 +43,13 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
      - M1 is sized at slow_cold with its gate at 1.7 VIN, and CB is at least 1.5 times the stray
        of XA plus 4 C_GA.
      - ``input_switch`` testbench (refill at slow_cold) and ``clock`` testbench (GA's high
-       level at the end of its window). Met: C1 is refilled to 99.99 % at slow_cold, C_GA is 0.08 pF, and GA ends its window at 1.85 VIN at slow_cold and 1.74 VIN at fast_hot.
+       level at the end of its window). Met: C1 is refilled to 99.99 % at slow_cold, C_GA is 0.08 pF, and GA ends its window at 1.88 VIN at slow_cold and 1.77 VIN at fast_hot.
    * - R4
      - A detector of 5 nA at typical draws 10 to 18 times more at fast_hot, which costs 120 to
        180 mV of output.
      - serious
      - The fast_hot current is set first, at most 15 nA at OUT = 0.7 V.
-     - ``detector_current`` row at every corner and temperature. Met: 0.43 nA at typical and 10.2 nA at fast_hot 70 C at OUT = 0.7 V.
+     - ``detector_current`` row at every corner and temperature. Met: 0.56 nA at typical and 12.2 nA at fast_hot 70 C at OUT = 0.7 V.
    * - R5
      - The spread run with 50 pF on OUT shows three quarters of the true sigma, a generator
        ramping from 0 V collapses the settled state, and an .ic whose node names miss the
@@ -57,7 +59,7 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        and every node is set from a nominal run of the same netlist at CLK rising edge 60. A
        node that the settled file names and the netlist lacks is an error.
      - ``spread_nominal_drift`` row (nominal within 5 mV of its start), and the unit tests of
-       the settled-file check. Met: the nominal sample moves 1.5 mV from its settled start, and the unit tests fail a settled file that names a node that the netlist lacks.
+       the settled-file check. Met: the nominal sample moves 2.0 mV from its settled start, and the unit tests fail a settled file that names a node that the netlist lacks.
    * - R6
      - A READY that rises at power-up was never seen by a threshold measured from a started
        state.
@@ -65,7 +67,7 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
      - The threshold is OUT at the first instant after t = 0 at which READY exceeds OUT / 2, on
        ramps from 0 V, and the startup testbench prints the same first crossing.
      - ``startup_first_crossing`` row, 0.32 to 0.48 V at every corner and temperature.
-       Met: 0.366 to 0.425 V over nine corner and temperature points.
+       Met: 0.363 to 0.447 V over nine corner and temperature points.
    * - R7
      - The whole circuit was never run at fast_hot with its own 0.40 V input, and the n-well of
        M3 is forward biased by P2 at start-up, which injects substrate current.
@@ -74,35 +76,35 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        of P2 and OUT, and the startup testbench places the kit's vertical PNP at every p+
        diffusion of the odd switch, whose n-well stays on P2.
      - ``fast_hot_own_supply_out``, ``fast_hot_own_supply_ready`` and ``fast_hot_inner_peak``
-       rows, and the substrate current that the startup testbench prints. Met: 1.027 V and READY at 1.00 of OUT at 1 ms, highest inner node 1.071 V. The substrate current peaks at 3.5 uA in the first cycles and averages 0.035 nA over 1 ms at typical. At fast_hot with Vin 0.40 V it peaks at 10.9 uA and averages 3.1 nA.
+       rows, and the substrate current that the startup testbench prints. Met: 1.020 V and READY at 1.00 of OUT at 1 ms, highest inner node 1.091 V. The mean substrate current over 1 ms is 0.032 nA at typical and 1.74 nA at fast_hot with Vin 0.40 V (see C9).
    * - R8
      - A threshold budget of 40 + 25 + 15 mV filled the 80 mV allowed exactly.
      - moderate
      - The detector is designed to 30 + 20 + 12 mV.
      - ``ready_threshold_mismatch_all_points`` row, 30 samples at all nine process and
-       temperature points. Met: mean plus and minus three sigma lie within 0.353 to 0.454 V at all nine points.
+       temperature points. Met: mean plus and minus three sigma lie within 0.344 to 0.473 V at all nine points.
    * - R9
      - With both plates low, both P2 nodes sit at 2 VIN and both output switches conduct back
        from OUT.
      - moderate
      - PH1 and PH2 overlap high and never overlap low.
-     - ``q_back_out_fc`` printed by the startup testbench at typical. Printed: 68 fC in the last period at typical and 495 fC at fast_hot with Vin 0.40 V, which include the detector's own supply current.
+     - ``q_back_out_fc`` printed by the startup testbench at typical. Printed: 77 fC in the last period at typical and 520 fC at fast_hot with Vin 0.40 V, which include the detector's own supply current.
    * - R10
      - The runs that CI needs were never counted.
      - moderate
      - One startup run is timed, and runs are planned to end within 30 minutes on 8 cores.
-     - Timing in the README. Over by 2 minutes: one startup run takes about 8 minutes of one core, and .ci/run took 32 minutes on 8 cores, of which 8 are the planted fault's startup run.
+     - Timing in the README. Over by 7.5 minutes: .ci/run took 37.5 minutes on 8 cores (276 CPU minutes). One startup run on the extracted core takes about 12 minutes of one loaded core, and the first planted fault now reruns only the 2-minute spread row.
    * - R11
      - The slow_cold budget assumed that every switch drop doubles.
      - moderate
      - Each drop at slow_cold is taken from the switch testbenches at that corner.
-     - The slow_cold column of the error budget. Open: the slow_cold column is not measured yet.
+     - The slow_cold column of the error budget (``make budget``). Met: the odd switch's drop at slow_cold is 109 mV against 45 mV at typical, taken from the settled run at that corner, and the terms add up to its 0.762 V.
    * - R12
      - The input power budget left out the booster's gate load and crowbar current.
      - moderate
      - The budget carries 90 nW for the booster and a target of 0.40 uW.
      - ``idle`` testbench, with each block's share through a sense source in its supply.
-       Met: 0.108 uW in all at 0.40 V, of which the clock driver takes 98 nW, the booster 8.5 nW and the pump 0.9 nW.
+       Met: 0.111 uW in all at 0.40 V, of which the clock driver takes 100 nW, the booster 9.6 nW and the pump 0.9 nW.
    * - P1
      - The clock driver had no GA or GB input, so it could sense only DN1. At slow_cold PH1
        would rise while GA was still being discharged, and charge would return to VIN.
@@ -118,25 +120,29 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        ``detector.threshold_rise_slow``, with rows of the same limits, corners, temperatures
        and mismatch samples.
      - ``ready_threshold_slow_corners``, ``ready_threshold_slow_mismatch`` and
-       ``ready_threshold_slow_mismatch_all_points`` rows. Met at every corner and with mismatch: 0.355 to 0.430 V at 0.5 V/ms.
+       ``ready_threshold_slow_mismatch_all_points`` rows. Met at every corner and with mismatch: 0.334 to 0.448 V at 0.5 V/ms.
    * - C1
      - The ready threshold, about 3 (|Vtp| - Vtn), cancels only while NMOS and PMOS move
        together. At sf, 0 C it was 0.318 V on the 5 V/ms ramp and 0.265 V on the 0.5 V/ms ramp,
        and at fs, 70 C 0.564 and 0.550 V.
      - serious
-     - DETECTOR_FIX
+     - The threshold comes from one device type: two sides of an NMOS pair built from one finger,
+       one gated by OUT / 3 from a MIM divider and one by VSS, whose current ratio sets READY at
+       about 3 n VT ln 45 on OUT, so sf and fs fall between ss and ff.
      - ``skew_ready_threshold_mismatch`` and ``skew_ready_threshold_slow_mismatch`` rows in
        ``signoff/firkick_skew.toml``, 30 samples at sf and fs from 0 to 70 C, beside the rows
-       at tt, ss and ff. C1_RESULT
+       at tt, ss and ff. Met: 0.330 to 0.478 V on the 5 V/ms ramp and 0.345 to 0.439 V on the 0.5 V/ms ramp at sf and fs, and 0.344 to 0.473 V and 0.334 to 0.448 V at tt, ss and ff, mean plus and minus three sigma.
    * - C2
      - The release comparator ran on leakage. READY never fell at ss 0 C and sf 0 C, the
        hysteresis was 113 mV at ff 70 C, and the testbench's 1 TOhm shunts added currents of
        the size that the cold corners judge.
      - serious
-     - DETECTOR_RELEASE_FIX
+     - READY shorts one of three series sections of the OUT / 3 side, which puts the release
+       3 n VT ln 1.5 below the set and makes it track it, and a capacitor from OUT adds tail
+       current while OUT falls. The leakage comparator and the testbench shunts are gone.
      - ``ready_hysteresis`` and ``ready_hysteresis_fast`` rows at every corner from 0 to 70 C,
        and ``skew_ready_hysteresis`` and ``skew_ready_hysteresis_slow`` at sf and fs.
-       C2_RESULT
+       READY now falls at every point. Met on the 0.5 V/ms ramp, 58 to 76 mV at tt, ss and ff and 57 to 78 mV at sf and fs. On the 5 V/ms ramp 57 to 96 mV, except ss 0 C at 148 mV, which stays listed as unmet with six recorded attempts.
    * - C3
      - Every ratioed latch of the clock driver set a 1 um common-gate NMOS at VGS = VIN against
        a 0.15 um by 2 um PMOS. At sf, 0 C the PH2 read-low latch hung at mid-rail and the clock
@@ -144,7 +150,7 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
      - serious
      - The six latch pull-ups are 4 um long, so the reader wins at sf and the phase change at
        slow_cold stays within its budget.
-     - The clock rows of ``signoff/firkick_skew.toml`` at sf and fs, 0 and 70 C. C3_RESULT
+     - The clock rows of ``signoff/firkick_skew.toml`` at sf and fs, 0 and 70 C. Met: every clock row holds at sf and fs at 0 and 70 C, with the phase change at most 1.00 us there and 1.57 us at slow_cold, and at the eight crossings of ``make crossings``.
    * - C4
      - The estimates of the routes between the cells sat inside the cells and would vanish
        once a cell was drawn, and GA's route to the driver's sense gates was estimated nowhere.
@@ -153,7 +159,7 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        30 fF on each gate route, and the booster capacitors grew from 3 to 3.75 pF. The
        extraction carries no n-well junction, so the same subcircuit loads each drawn well.
      - ``booster_high_level`` and ``mismatch_booster_high_level`` rows on the extracted booster
-       and pump with those loads. C4_RESULT
+       and pump with those loads. Met: 1.774 VIN at fast_hot, and 1.763 VIN for the lowest of 30 samples.
    * - C5
      - The model would take its parameters from testbenches unlike the circuit.
      - serious
@@ -169,7 +175,7 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        hierarchical name in the simulated netlist, probes and loads alike, reaches a net that
        exists.
      - Unit tests with a netlist that lacks a probed net, an instance and a loaded inner net.
-       C6_RESULT
+       Met: the unit tests fail each case, and every post checks the simulated netlist first (14 names in the startup testbench on the extracted core).
    * - C7
      - The gate margins were read at 0.1 VIN, while M1 stops returning charge once GA is below
        about VIN, so the physical figure was unbounded.
@@ -178,13 +184,13 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        at 100 kHz, the load that the error budget allows the detector and the leakage
        together. The spread testbench prints the margins once settled.
      - ``back_charge`` at every corner, ``mismatch_back_charge`` with 30 samples at fast_hot, and
-       the margins with 30 samples there. C7_RESULT
+       the margins with 30 samples there. Met: 0.033 pC at most (slow_cold), 0.0071 pC for the highest of 30 samples at fast_hot, where every margin holds in every sample (2.2 ns the smallest). Settled at typical the margins are 5.9, 118, 6.1 and 154 ns.
    * - C8
      - In the settled state M3A's well sat at 0.717 V while P2A and OUT were at 0.821 V.
      - moderate
      - Rechecked on the extracted pump. The startup testbench prints the largest forward bias
        of each switched well over the last period.
-     - ``output_well_forward_mv`` printed by the startup testbench. C8_RESULT
+     - ``output_well_forward_mv`` printed by the startup testbench. Printed: over the last period the output well sits up to 112 mV below the higher of P2A and OUT at typical and up to 129 mV at fast_hot with Vin 0.40 V, on the extracted pump. A forward bias of this size carries a negligible junction current, so no change was made.
    * - C9
      - The startup testbench stopped at fs 70 C and sf 0 C at the vertical PNP of M2, whose
        n-well on P2 is forward biased by 0.45 to 0.57 V in the first cycles.
@@ -194,4 +200,4 @@ revision, except R1 and the C_GA of R3, which come from ``signoff sim`` runs of 
        1 um clamp only while P1 is a threshold above P2.
      - ``substrate_current`` at every corner and ``fast_hot_own_supply_substrate`` bound the
        mean substrate current at 10 nA, and the crossings (``make crossings``) run the startup
-       testbench to the end at every crossing. C9_RESULT
+       testbench to the end at every crossing. Met: at most 1.74 nA over the nine points and at Vin 0.40 V.

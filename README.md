@@ -32,73 +32,120 @@ gate down, plate up, plate down, gate up, each step sensed on the node that it d
 | firkick_ready | OUT READY VSS | OUT |
 
 The cells are hand-written SPICE in `spice/`, one flat subcircuit a file, on the kit's sg13_lv
-MOS, rhigh and cap_cmim devices. The testbenches are plain ngspice decks in `benches/`.
+MOS, rhigh and cap_cmim devices. The top level (`spice/firkick.spice`) also carries the estimated
+loads that no cell holds: the routes between the cells, and the n-well junctions of the drawn
+cells, which the extraction leaves out. The testbenches are plain ngspice decks in `benches/`.
+
+The booster and the pump are drawn by the klayout.db scripts in `layout/`, which place the kit's
+PCells and draw every wire. Both pass DRC and LVS, and every row of the whole circuit simulates
+their extracted netlists. The clock driver and the ready detector are not drawn and run on their
+schematics.
+
+| Drawn cell | Area | Script |
+|---|---|---|
+| firkick_pump | 17 102 um2 | `layout/firkick_pump.py` |
+| firkick_booster | 6 870 um2 | `layout/firkick_booster.py` |
+
+![Drawn pump](doc/firkick_pump.png)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the whole
-`signoff run signoff/firkick.toml` of this revision, at the corner and temperature named. The
-corners are typical (tt, 27 C), slow_cold (ss, 0 C, wcs passives) and fast_hot (ff, 70 C, bcs
-passives), and each locked row is also run at 0, 27 and 70 C at every process corner.
+Every figure below comes from one clean-clone run of `.ci/run` on this revision, that is the
+whole `signoff run` of each configuration in `signoff/`, with the booster and the pump
+extracted and the clock driver and the detector on their schematics. The corners are typical
+(tt, 27 C), slow_cold (ss, 0 C, wcs passives) and fast_hot (ff, 70 C, bcs passives), and each
+locked row on the whole circuit or the detector is also run at 0, 27 and 70 C at every process
+corner.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Output at 1 ms, Vin 0.30 V, typical | at least 0.65 V | 0.781 V | typical, 27 C |
-| Output at 1 ms, Vin 0.30 V, every corner | at least 0.55 V | 0.703 V worst, 0.797 V best | slow_cold, 0 C |
-| Time to 0.55 V, Vin 0.30 V, typical | at most 0.5 ms | 0.175 ms | typical, 27 C |
-| READY at 1 ms over OUT, every corner | at least 0.9 | 0.99998 worst | fast_hot, 70 C |
-| Input power, Vin 0.40 V, unloaded, settled | at most 0.6 uW | 0.108 uW | typical, 27 C |
-| Rising ready threshold at 5 V/ms, every corner | 0.32 to 0.48 V | 0.366 to 0.444 V | ff 0 C, ss 0 C |
-| Rising ready threshold, 3 sigma of 30 samples | 0.32 to 0.48 V | 0.381 to 0.454 V | three corners |
-| Spread of the unloaded output, sigma over mean, 30 samples | at most 5 % | 0.033 % | typical, 27 C |
-| Output at 1 ms, Vin 0.25 V (stretch) | at least 0.50 V | 0.639 V | typical, 27 C |
+| Output at 1 ms, Vin 0.30 V, typical | at least 0.65 V | 0.778 V | typical, 27 C |
+| Output at 1 ms, Vin 0.30 V, every corner | at least 0.55 V | 0.701 V worst, 0.794 V best | slow_cold, 0 C |
+| Time to 0.55 V, Vin 0.30 V, typical | at most 0.5 ms | 0.190 ms | typical, 27 C |
+| READY at 1 ms over OUT, every corner | at least 0.9 | 0.9997 worst | fast_hot, 70 C |
+| Input power, Vin 0.40 V, unloaded, settled | at most 0.6 uW | 0.111 uW | typical, 27 C |
+| Rising ready threshold at 5 V/ms, every corner | 0.32 to 0.48 V | 0.375 to 0.450 V | nine points |
+| Rising ready threshold, 3 sigma of 30 samples | 0.32 to 0.48 V | 0.363 to 0.472 V | three corners |
+| Spread of the unloaded output, sigma over mean, 30 samples | at most 5 % | 0.053 % | typical, 27 C |
+| Output at 1 ms, Vin 0.25 V (stretch) | at least 0.50 V | 0.637 V | typical, 27 C |
 | Model agreement, efficiency at the best load | 30 mV, 15 % | not built yet | |
 
-Project rows from the design review, also from that run:
+Project rows from the design reviews, from the same run:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| First crossing of READY during start-up | 0.32 to 0.48 V | 0.366 to 0.425 V | nine points |
-| Output at 1 ms, fast_hot at its own Vin of 0.40 V | at least 0.55 V | 1.027 V | fast_hot, 70 C |
-| Highest inner node, fast_hot, Vin 0.40 V | at most 1.26 V | 1.071 V | fast_hot, 70 C |
-| Rising ready threshold at 0.5 V/ms, every corner and with mismatch | 0.32 to 0.48 V | 0.355 to 0.430 V | nine points |
-| Detector supply at OUT = 0.7 V | at most 15 nA | 10.2 nA | fast_hot, 70 C |
-| Hysteresis on the 0.5 V/ms ramp | 30 to 100 mV | 37 to 113 mV, no release at ss 0 C | unmet, listed |
-| GA below 0.1 VIN before PH1 reaches 0.1 VIN | positive | 2.4 ns | fast_hot |
-| GA at the end of its window | at least 1.7 VIN | 1.74 VIN | fast_hot |
-| Phase change, CLK to the rising gate | at most 2.2 us | 1.49 us | slow_cold |
+| First crossing of READY during start-up | 0.32 to 0.48 V | 0.363 to 0.447 V | nine points |
+| Output at 1 ms, fast_hot at its own Vin of 0.40 V | at least 0.55 V | 1.020 V | fast_hot, 70 C |
+| Highest inner node, fast_hot, Vin 0.40 V | at most 1.26 V | 1.091 V | fast_hot, 70 C |
+| Mean substrate current over the start-up | at most 10 nA | 1.74 nA | fast_hot, 70 C, Vin 0.40 V |
+| Rising ready threshold at 0.5 V/ms, every corner and with mismatch | 0.32 to 0.48 V | 0.334 to 0.448 V | nine points |
+| Hysteresis on the 0.5 V/ms ramp | 30 to 100 mV | 58 to 76 mV | nine points |
+| Hysteresis on the 5 V/ms ramp | 30 to 100 mV | 72 to 96 mV, 148 mV at ss 0 C | unmet, listed |
+| Detector supply at OUT = 0.7 V | at most 15 nA | 12.2 nA | fast_hot, 70 C |
+| GA below 0.1 VIN before PH1 reaches 0.1 VIN | positive | 2.4 ns, 2.3 ns lowest of 30 samples | fast_hot |
+| GA at the end of its window | at least 1.7 VIN | 1.774 VIN, 1.763 VIN lowest of 30 samples | fast_hot |
+| Phase change, CLK to the rising gate | at most 2.2 us | 1.57 us | slow_cold |
+| Charge returned to the generator per period | at most 0.1 pC | 0.033 pC | slow_cold |
+| Threshold at sf and fs, 3 sigma of 30 samples, both ramps | 0.32 to 0.48 V | 0.330 to 0.478 V | sf 0 C, sf 70 C |
+| Hysteresis at sf and fs, both ramps | 30 to 100 mV | 57 to 92 mV | sf and fs, 0 to 70 C |
+| Clock driver rows at sf and fs, 0 and 70 C | as above | all met, GA at 1.830 VIN or more | `signoff/firkick_skew.toml` |
+| Booster alone, GA at the end of its window | at least 1.7 VIN | 1.785 VIN | fast_hot, extracted |
+| Pump alone, output over VIN after three periods | at least 1.6 | 1.723 | slow_cold, extracted |
 
-`.ci/run` took 32 minutes on 8 cores (176 CPU minutes): 24 minutes for the rows and 8 for the
-planted fault, which reruns one startup testbench. One startup run takes about 8 minutes of one
-core. The planted fault (the gate phases of the input switches
-exchanged at the top level) takes the typical output at 1 ms to 0.509 V and is caught.
+The planted faults are both caught: the gate phases of the input switches exchanged at the top
+level move the unloaded output by 28 mV in the spread testbench's 0.2 ms (limit 5 mV), and the
+output switch wells strapped to OUT in the pump's layout fail its LVS.
+
+`.ci/run` took 37.5 minutes on 8 cores (276 CPU minutes), over the 30-minute aim. The startup
+testbench takes 133 CPU minutes in 11 runs of about 12 minutes, the spread testbench 72 in 31
+runs, the clock testbench 51 in 37 runs (30 of them the mismatch set at fast_hot), and the
+detector 22 in 465 short runs. The small configurations run beside the whole circuit's.
+Reaching 30 minutes would need about 50 fewer CPU minutes. A maximum step of 100 ns in place of
+20 ns in the startup testbench gave 0.778120 V against 0.778109 V at typical and took 9 % less
+time, but it was not checked at every corner, so the startup testbench keeps 20 ns.
 
 ![Start-up at typical](doc/startup_typical.png)
 
-The plot is the startup testbench at typical, 27 C, Vin 0.30 V, on the schematic
-(`make startup`).
+The plot is the startup testbench at typical, 27 C, Vin 0.30 V, from the same run.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, and the `signoff` command, which the
-project uses for every corner run and for its sign-off. Only a run whose last line is
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, and the `signoff` command, which
+the project uses for every corner run and for its sign-off. Only a run whose last line is
 `SIGNOFF PASS` is signed off. From a fresh clone:
 
 ```
+make layout     # build/gds/firkick_booster.gds and build/gds/firkick_pump.gds from the scripts
 make startup    # start-up at typical, plot of OUT and READY in build/startup_typical.png
-make test       # the measurement tests (pytest), then signoff run signoff/firkick.toml
+make test       # the measurement tests (pytest), then signoff run on every configuration
 ```
 
-`make test` is what continuous integration runs. The items that are not met or not built yet are
-listed in `signoff/pending`, which `signoff run` reads and CI prints.
+`make test` is what continuous integration runs. It draws the layout first. The items that are
+not met or not built yet are listed in `signoff/pending`, which `signoff run` reads and CI
+prints.
+
+| Configuration | What it signs off |
+|---|---|
+| `signoff/firkick.toml` | every locked row and the project rows on the whole circuit, at typical, slow_cold and fast_hot |
+| `signoff/firkick_skew.toml` | the detector and the clock driver at sf and fs, 0 to 70 C |
+| `signoff/firkick_pump.toml` | the drawn pump: DRC, LVS, extraction, one row on the pump alone, the layout fault |
+| `signoff/firkick_booster.toml` | the drawn booster: DRC, LVS, extraction, one row on the booster alone |
 
 While designing, run one testbench at one corner, for example
 `signoff sim signoff/firkick.toml startup --corner slow_cold --at temp=0 --at vdd=0.3`.
-`make settle` regenerates the settled node voltages of the spread testbench
-(`benches/settled_typical.ic`) after a change to any cell.
+The longer records run outside CI, each as a make target:
+
+| Target | What it runs |
+|---|---|
+| `make settle` | regenerates the settled node voltages of the spread testbench (`benches/settled_typical.ic`) after a change to any cell |
+| `make budget` | the terms of the output equation at the three corners |
+| `make crossings` | each block's shortest testbench and the startup testbench at the crossings of process, supply, temperature and passives |
+| `make startup-mismatch` | 10 mismatch samples of the startup testbench at slow_cold, 0 C |
+| `make pictures` | the PNG of each drawn cell in `doc/` |
 
 ## Documents
 
 - `doc/design_review.rst`, the review of the plan and the test or run that covers each finding.
-- `doc/error_budget.rst`, the terms of the Dickson output equation at typical.
+- `doc/error_budget.rst`, the terms of the Dickson output equation at the three corners.
 - `doc/design_notes.rst`, the design failures met so far, with their causes and fixes.
+- `doc/corners.rst`, the crossings of the corners and the start-up under mismatch.
