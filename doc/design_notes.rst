@@ -199,6 +199,12 @@ Record of attempts at the 5 V/ms hysteresis at ss 0 C
 
    The ``ready_hysteresis_fast`` row stays listed as unmet at ss 0 C.
 
+The crossing of ss with bcs passives slows the detector further
+   With the smaller MIM capacitors of the bcs corner at ss and 0 C, the hysteresis reads
+   200 mV on the 5 V/ms ramp and 108 mV on the 0.5 V/ms ramp (``make crossings``), and the pump
+   alone moves only 1.52 VIN in three periods against the project's bar of 1.6. The whole
+   circuit there still reaches 0.681 V at 1 ms. No fix is made yet, and both cases are listed.
+
 Testbenches
 -----------
 
