@@ -92,9 +92,9 @@ Project rows from the design reviews, from the same run:
 | Booster alone, GA at the end of its window | at least 1.7 VIN | 1.785 VIN | fast_hot, extracted |
 | Pump alone, output over VIN after three periods | at least 1.6 | 1.723 | slow_cold, extracted |
 
-At the crossings outside CI (``make crossings``, in ``doc/corners.rst``) every startup run
+At the crossings outside CI (`make crossings`, in `doc/corners.rst`) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
-row at ss, 0 C with bcs passives, both listed in ``signoff/pending``. Ten mismatch samples of the
+row at ss, 0 C with bcs passives, both listed in `signoff/pending`. Ten mismatch samples of the
 start-up at slow_cold give 0.700 V at 1 ms at worst.
 
 The planted faults are both caught: the gate phases of the input switches exchanged at the top
