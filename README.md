@@ -101,7 +101,7 @@ The planted faults are both caught: the gate phases of the input switches exchan
 level move the unloaded output by 28 mV in the spread testbench's 0.2 ms (limit 5 mV), and the
 output switch wells strapped to OUT in the pump's layout fail its LVS.
 
-`.ci/run` took 37.5 minutes on 8 cores (276 CPU minutes), over the 30-minute aim. The startup
+`.ci/run` took 37.5 minutes on 8 cores (276 CPU minutes) in one clean-clone run and 34.1 minutes in a second, over the 30-minute aim. The startup
 testbench takes 133 CPU minutes in 11 runs of about 12 minutes, the spread testbench 72 in 31
 runs, the clock testbench 51 in 37 runs (30 of them the mismatch set at fast_hot), and the
 detector 22 in 465 short runs. The small configurations run beside the whole circuit's.
