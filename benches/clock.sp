@@ -3,7 +3,7 @@ Firkick clock driver and booster sequencing
 * Lower chgtol because the logic nodes hold a few fC. At the default 10 fC the
 * step control ignores them and the run stops with a too-small timestep at a
 * level-shifter flip.
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 .include spice/firkick.spice
 

@@ -1,7 +1,7 @@
 Firkick input power, unloaded and settled
 .include spice/firkick.spice
 .param clk_delay=5u
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 * generator at its final value through 1 kOhm
 Vgen gen 0 {vdd}
@@ -28,7 +28,7 @@ xenable enable ready out 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 600u uic
+tran 50n 600u uic
 wrdata idle.txt v(vin) i(vgen) v(out) i(vsupply_clock) i(vsupply_booster) i(vsupply_pump)
 .endc
 .end

@@ -1,7 +1,7 @@
 Firkick unloaded output from the settled state
 .include spice/firkick.spice
 .param clk_delay=0
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option method=gear reltol=1e-4 chgtol=1e-15
 
 * generator at its final value through 1 kOhm
 Vgen gen 0 {vdd}
@@ -22,7 +22,7 @@ destroy all
 delete all
 
 save v(out) v(vin) v(xtop.ga) v(xtop.gb) v(xtop.ph1) v(xtop.ph2)
-tran 20n 200u
+tran 50n 200u
 meas tran vout find v(out) at=200u
 meas tran vout_start find v(out) at=0
 let drift_mv = 1000 * abs(vout - vout_start)

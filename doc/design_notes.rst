@@ -131,7 +131,8 @@ Thin gate margin and plate dip at fast_hot
 
 Timestep too small at level-shifter flips
    The logic nodes hold only a few fC, below ngspice's default charge tolerance of 10 fC, so the
-   step control ignored them and the run stopped. Every testbench sets ``chgtol=1e-16``.
+   step control ignored them and the run stopped. The testbenches of the whole circuit set
+   ``chgtol=1e-15``, and the sign-off's own options ``chgtol=1e-16``.
 
 Ready detector
 --------------
@@ -241,6 +242,18 @@ The startup runs outgrew their time-out on a loaded machine
    11 minutes of an idle core and 12 to 20 of a loaded one, against the 20 minutes that the
    testbench allowed. Runs made beside other work were stopped by signoff. The startup and settle
    testbenches now allow 45 minutes, the idle testbench 30 and the spread testbench 20.
+
+The startup runs took most of the CI time
+   With ``chgtol=1e-16`` and a 20 ns largest step, one startup run took 166 000 time points and
+   11 minutes, and the eleven of them took 121 of the 255 CPU minutes of a whole sign-off. Most
+   points sit in the first 0.5 us after each CLK edge, where the driver's latches flip. A charge
+   tolerance of 1 fC and a 50 ns largest step cut the points to 96 000. At all eleven startup
+   points the output at 1 ms moved by 0.026 mV at most, and every other startup figure by less
+   than its last printed digit but one, so the startup, spread and idle testbenches use both and
+   the clock testbench the tolerance alone (its clock figures moved by under 0.2 ns). Looser
+   settings stopped with 'timestep too small' at the vertical PNP of M2A within the first 90 us
+   at typical: ``reltol=1e-3``, and ``reltol=3e-4`` or ``trtol=20`` together with 1 fC. KLU in
+   place of ngspice's sparse solver was slower.
 
 Tools
 -----
