@@ -18,6 +18,11 @@ signoff needs for a bench without a supply, and the pump-alone row was missing. 
 added and run once by ``signoff sim crossings/firkick_crossings.toml detector pump_block
 booster_block`` on the same revision. The startup and clock figures come from ``make crossings``.
 
+These runs used the earlier options of the long testbenches: a charge tolerance of 1e-16 and a
+maximum step of 20 ns in the startup testbench. The startup testbench now runs with 1e-15 and
+30 ns, which moved vout_1ms by at most 0.03 mV at the eleven points of the whole sign-off that
+were checked at 50 ns (see the design notes); the crossings were not rerun with them.
+
 .. list-table::
    :header-rows: 1
 

@@ -206,6 +206,18 @@ The crossing of ss with bcs passives slows the detector further
    alone moves only 1.52 VIN in three periods against the project's bar of 1.6. The whole
    circuit there still reaches 0.681 V at 1 ms. No fix is made yet, and both cases are listed.
 
+Model
+-----
+
+The fit refused a heavy clock driver
+   The fit's ranges took ``c_driver`` and ``c_booster`` up to 50 pF and ``c_plate`` up to 2 pF,
+   close to the clean circuit's values. A copy of the circuit with the PH1 pull-down's gate on
+   VIN gave ``c_driver`` = 66 pF, and a copy with 50 pF on each PH route gave ``c_plate`` =
+   50 pF (``model`` testbench at typical). Both are circuits that work, and the testbench
+   stopped on them with a parameter outside its range in place of printing their efficiency.
+   The supply charges are direct measurements, so their ranges now run to 500 pF and 200 pF,
+   which still refuses a charge read in the wrong unit or with the wrong sign.
+
 Testbenches
 -----------
 
@@ -254,6 +266,14 @@ The startup runs took most of the CI time
    settings stopped with 'timestep too small' at the vertical PNP of M2A within the first 90 us
    at typical: ``reltol=1e-3``, and ``reltol=3e-4`` or ``trtol=20`` together with 1 fC. KLU in
    place of ngspice's sparse solver was slower.
+
+A 50 ns step stopped the startup runs of two patched copies
+   With the 50 ns largest step, two copies of the circuit with a patched clock driver (the PH
+   drivers' kick capacitors ten times too small, and the PH routes loaded with 50 pF) stopped
+   with 'timestep too small' at the vertical PNP of M2A. Both ran with 30 ns and with 20 ns. A
+   step that stops on a nearby circuit leaves no margin for a mismatch sample or a crossing, so
+   the startup testbench now takes 30 ns; the clean-clone CI run of this revision is the check
+   that vout_1ms moved by less than 2 mV at its eleven points.
 
 Tools
 -----

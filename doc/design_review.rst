@@ -163,10 +163,11 @@ and ``input_switch`` testbenches at the three corners on the schematic.
    * - C5
      - The model would take its parameters from testbenches unlike the circuit.
      - serious
-     - Open: the model is not built yet, and its parameters are to come from runs of the real
-       driver, booster and pump with the 1 kOhm generator.
-     - ``model_agreement`` at every corner, listed in ``signoff/pending`` until the model is
-       built.
+     - The ``model`` testbench fits every parameter at the corner it runs at, from a run of the
+       real clock driver, booster, pump and detector with the 1 kOhm generator and OUT held at five
+       levels, with the phase change and the window read from the same run. The same command
+       runs the whole circuit for 1 ms beside it.
+     - ``model_agreement`` at every corner: RESULT_C5.
    * - C6
      - A probe by hierarchical name on a net that the extracted netlist names otherwise makes a
        new, floating node, and a row read there passes on nothing.

@@ -120,6 +120,29 @@ def idle(folder, count=10, span=0.1e-3, tolerance=1e-3):
     return lines
 
 
+def pce(folder, count=10, span=0.1e-3, tolerance=1e-3):
+    """Efficiency into the resistive load once OUT has settled, at the generator's terminals."""
+    table = read_wrdata(folder / "pce.txt", ["v(vin)", "i(vgen)", "v(out)", "i(vsense_load)"])
+    t, out, load = table["time"], table["v(out)"], table["i(vsense_load)"]
+    drift = settled_change(t, out, span, PERIOD)
+    if drift >= tolerance:
+        raise MeasurementError(f"OUT still moves by {drift * 1e3:.2f} mV in the last {span * 1e3:g} ms")
+    stop = t[-1]
+    power_in = period_average(t, table["v(vin)"] * -table["i(vgen)"], stop, PERIOD, count)
+    power_out = period_average(t, out * load, stop, PERIOD, count)
+    if power_in <= 0 or power_out <= 0:
+        raise MeasurementError("the input or the output power is not positive")
+    vout = period_average(t, out, stop, PERIOD, count)
+    return [
+        figure_line("pce_pct", 100 * power_out / power_in),
+        figure_line("p_in_nw", power_in * 1e9),
+        figure_line("p_out_nw", power_out * 1e9),
+        figure_line("vout_v", vout),
+        figure_line("r_load_ohm", vout / period_average(t, load, stop, PERIOD, count)),
+        figure_line("out_drift_mv", drift * 1e3),
+    ]
+
+
 # Each gap of a phase change: the node that must move first, its direction, then the second
 GAPS = {
     "margin_ga": ("v(xtop.ga)", False, "v(xtop.ph1)", True),
@@ -158,7 +181,7 @@ def spread(folder, ic_file=Path("benches/settled_typical.ic")):
     return lines + gate_margins(table, level, table["time"][-1] - 2.2 * PERIOD)
 
 
-BENCHES = {"startup": startup, "detector": detector, "idle": idle, "spread": spread}
+BENCHES = {"startup": startup, "detector": detector, "idle": idle, "spread": spread, "pce": pce}
 
 
 def main(argv=None):

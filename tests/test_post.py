@@ -204,3 +204,36 @@ def test_gate_margins_fail_without_a_change():
     table["v(xtop.ga)"] = np.full_like(table["time"], 0.55)
     with pytest.raises(MeasurementError, match="margin_ga"):
         post.gate_margins(table, 0.3, 4e-6)
+
+
+def pce_columns(drift, input_current=1e-6, load_current=0.1e-6):
+    t = np.linspace(0, 1.2e-3, 120001)
+    ripple = np.sin(2 * np.pi * t / 10e-6)
+    out = 0.5 + drift * t / t[-1] + 0.002 * ripple
+    return {"time": t, "v(vin)": np.full_like(t, 0.3), "i(vgen)": -(input_current + 0.3e-6 * ripple),
+            "v(out)": out, "i(vsense_load)": load_current * out / 0.5}
+
+
+def test_pce_known_answer(tmp_path):
+    write_table(tmp_path / "pce.txt", pce_columns(0.0))
+    values = figures(post.pce(tmp_path))
+    assert values["p_in_nw"] == pytest.approx(300.0, rel=1e-3)
+    assert values["p_out_nw"] == pytest.approx(50.0, rel=1e-3)
+    assert values["pce_pct"] == pytest.approx(100 * 50 / 300, rel=1e-3)
+    assert values["r_load_ohm"] == pytest.approx(5e6, rel=1e-3)
+
+
+def test_pce_output_over_input_not_swapped(tmp_path):
+    write_table(tmp_path / "pce.txt", pce_columns(0.0, input_current=2e-6))
+    assert figures(post.pce(tmp_path))["pce_pct"] == pytest.approx(100 * 50 / 600, rel=1e-3)
+
+
+def test_pce_unsettled_output_fails(tmp_path):
+    write_table(tmp_path / "pce.txt", pce_columns(30e-3))
+    with pytest.raises(MeasurementError):
+        post.pce(tmp_path)
+
+
+def test_pce_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.pce(tmp_path)

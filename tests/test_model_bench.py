@@ -1,0 +1,67 @@
+"""Decks of the model testbench."""
+
+import subprocess
+import time
+
+import pytest
+
+from firkick import model_bench
+from firkick.waveform import MeasurementError
+
+
+def test_transistor_deck_keeps_the_circuit_and_saves_out_and_ready(tmp_path):
+    deck = model_bench.transistor_deck(tmp_path, "/corner/header.spice", "/corner/cells.spice")
+    text = deck.read_text()
+    lines = text.splitlines()
+    assert lines[1] == ".include /corner/header.spice"
+    assert lines[2] == ".include /corner/cells.spice"
+    assert ".save v(out) v(ready)" in lines
+    assert "wrdata transistor.txt v(out) v(ready)" in lines
+    assert "tran 30n 1m uic" in lines
+    # the startup testbench's sources, load and substrate probes stay
+    for element in ("Vgen gen 0 PWL(0 0 10u {vdd})", "Rgen gen vin 1k", "Cout out 0 50p",
+                    "xtop vin clk out_pin ready 0 firkick", "xenable enable ready out 0 sg13g2_inv_1"):
+        assert element in lines
+    assert sum(line.startswith("xpnp_") for line in lines) == 4
+    # the block files come from the netlist, so no project include is left
+    assert not [line for line in lines if line.lower().startswith(".include") and "corner" not in line]
+    assert "startup.txt" not in text
+
+
+def test_top_level_text_drops_the_block_files():
+    text = model_bench.top_level_text()
+    assert ".subckt firkick VIN CLK OUT READY VSS" in text
+    assert ".include" not in text.lower()
+
+
+def test_transistor_deck_fails_without_its_save_line(tmp_path):
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "spice" / "firkick.spice").write_text(".subckt firkick VIN CLK OUT READY VSS\n.ends\n")
+    (root / "benches" / "startup.sp").write_text("title\n.control\ntran 50n 1m uic\n.endc\n.end\n")
+    with pytest.raises(MeasurementError):
+        model_bench.transistor_deck(tmp_path, "h", "n", root=root)
+
+
+def started_run(tmp_path, name, code, log):
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text("title\n.end\n")
+    deck.with_suffix(".log").write_text(log)
+    return deck, subprocess.Popen(["sh", "-c", f"exit {code}"]), time.monotonic()
+
+
+def test_finish_gives_each_run_time(tmp_path):
+    runs = [started_run(tmp_path, "a", 0, "No. of Data Rows : 10\n"),
+            started_run(tmp_path, "b", 0, "No. of Data Rows : 12\n")]
+    assert set(model_bench.finish(runs)) == {"a.sp", "b.sp"}
+
+
+@pytest.mark.parametrize("code, log", [(1, "fine\n"),
+                                       (0, "doAnalyses: TRAN:  Timestep too small; time = 4e-05\n"),
+                                       (0, "Error: incomplete or empty netlist\n")])
+def test_finish_fails_on_a_failed_run(tmp_path, code, log):
+    runs = [started_run(tmp_path, "good", 0, "No. of Data Rows : 10\n"),
+            started_run(tmp_path, "bad", code, log)]
+    with pytest.raises(MeasurementError):
+        model_bench.finish(runs)

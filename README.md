@@ -136,6 +136,22 @@ prints.
 | `signoff/firkick_pump.toml` | the drawn pump: DRC, LVS, extraction, one row on the pump alone, the layout fault |
 | `signoff/firkick_booster.toml` | the drawn booster: DRC, LVS, extraction, one row on the booster alone |
 
+Every testbench is a plain ngspice deck in `benches/` (the `model` testbench is a command), run
+by `signoff` at each corner that a row names. The post-processing is in `firkick/post.py`.
+
+| Testbench | What it runs | What it prints |
+|---|---|---|
+| `startup` | the whole circuit from a discharged 50 pF for 1 ms, with the vertical PNPs of the odd switches | `vout_1ms`, `time_to_055v`, `ready_1ms`, `threshold_first`, `vmax_inner`, `i_substrate_mean_na` |
+| `idle` | the whole circuit settled and unloaded, Vin 0.40 V | `input_power`, `out_drift_mv`, and `power_clock_nw`, `power_booster_nw`, `power_pump_nw` |
+| `detector` | the ready detector alone on a 5 V/ms and a 0.5 V/ms ramp of OUT, with a hold at 0.7 V | `threshold_rise`, `threshold_fall`, `hysteresis_mv` (each also `_slow`), `idd_07`, `idd_12` |
+| `spread` | the whole circuit for 0.2 ms from the settled state in `benches/settled_typical.ic` | `vout`, `drift_mv` |
+| `clock` | the clock driver, booster and pump with the generator, 115 us | the gate margins, `ga_high`, `change_to_phase1`, `change_to_phase2`, `q_back`, and the margins once settled |
+| `model` | block runs with OUT held at five levels, the fit, the real-number model in Icarus, and the whole circuit for 1 ms beside it | `vout_transistor`, `vout_model`, `vout_error`, `pce_best`, `r_best_mohm`, `speedup`, every `param_*` |
+| `pce` | the whole circuit settled into a resistive load for 1.2 ms (outside CI) | `pce_pct`, `p_in_nw`, `p_out_nw`, `vout_v`, `r_load_ohm`, `out_drift_mv` |
+| `settle` | the whole circuit unloaded for 0.6 ms (outside CI) | the settled node voltages, for `make settle` |
+| `pump`, `weak_device`, `odd_switch`, `input_switch` | the pump with near-ideal phases, and the odd and input switches alone | the figures that sized them |
+| `booster_block`, `pump_block` | each drawn cell alone, in its own configuration | `ga_high`, `gain` |
+
 While designing, run one testbench at one corner, for example
 `signoff sim signoff/firkick.toml startup --corner slow_cold --at temp=0 --at vdd=0.3`.
 The longer records run outside CI, each as a make target:
@@ -147,9 +163,15 @@ The longer records run outside CI, each as a make target:
 | `make crossings` | each block's shortest testbench and the startup testbench at the crossings of process, supply, temperature and passives |
 | `make startup-mismatch` | 10 mismatch samples of the startup testbench at slow_cold, 0 C |
 | `make pictures` | the PNG of each drawn cell in `doc/` |
+| `make model-params` | the `model` testbench at the three corners, leaving each corner's fitted parameters in `build/model/` |
+| `make model-sweeps` | the model's output and PCE against load, output at 1 ms against Vin, and the time to 0.55 V against load, written to `doc/model/` (needs `make model-params`) |
+| `make pce-transistor` | the whole circuit settled into the model's best load at typical; its figures go to `doc/model/transistor_pce.txt` |
+| `make datasheet-plots` | the datasheet's plots in `doc/`, from the last `make test` run in `build/signoff/` and the model sweeps |
 
 ## Documents
 
+- `doc/datasheet.rst`, the datasheet: pins, operating conditions, limits, the electrical table over the corners, and the plots.
+- `doc/model.rst`, the real-number model: its equations, its parameters and how the `model` testbench fits them, and its agreement with the transistors.
 - `doc/design_review.rst`, the review of the plan and the test or run that covers each finding.
 - `doc/error_budget.rst`, the terms of the Dickson output equation at the three corners.
 - `doc/design_notes.rst`, the design failures met so far, with their causes and fixes.
