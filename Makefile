@@ -5,7 +5,7 @@ BOOT_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/firkick.toml
 SIM := build/signoff/firkick.sim
 
-.PHONY: all venv layout pictures startup test pytest signoff settle budget crossings startup-mismatch model-params model-sweeps pce-transistor datasheet-plots clean
+.PHONY: all venv layout pictures startup test pytest signoff settle budget crossings startup-mismatch model-params model-sweeps pce-transistor datasheet-table datasheet-plots clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := firkick_booster firkick_pump
@@ -102,6 +102,10 @@ pce-transistor: venv layout
 	  grep -rhE '^($(PCE_FIGURES)) = ' build/pce/spec/pce | sort -u; } > build/transistor_pce.txt
 	test $$(grep -c ' = ' build/transistor_pce.txt) -eq 6 || { echo "pce-transistor: figures missing"; exit 1; }
 	mv build/transistor_pce.txt doc/model/transistor_pce.txt
+
+# the datasheet's electrical table from the last whole sign-off run
+datasheet-table: venv
+	$(PYTHON) -m firkick.datasheet_table --runs build/signoff --output doc/datasheet_table.rst
 
 # plots of the datasheet from the last whole sign-off run and the model sweeps
 datasheet-plots: venv

@@ -130,7 +130,51 @@ the model is less exact outside the held levels.
 Agreement
 ---------
 
-AGREEMENT
+The ``model`` testbench of the clean-clone CI run of this revision (whole ``signoff run`` of
+``signoff/firkick.toml``, Vin 0.30 V, extracted booster and pump, clock driver and detector on
+their schematics) gives, at 1 ms from a discharged 50 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (V)
+     - Model (V)
+     - ``vout_error`` (mV)
+     - ``pce_best`` (%)
+     - Best load (MOhm)
+     - Speed-up
+   * - typical
+     - 0.7781
+     - 0.7580
+     - 20.1
+     - 37.9
+     - 5.16
+     - 10 000
+   * - slow_cold
+     - 0.7010
+     - 0.7008
+     - 0.2
+     - 34.7
+     - 5.33
+     - 7 000
+   * - fast_hot
+     - 0.7585
+     - 0.7630
+     - 4.5
+     - 25.2
+     - 3.48
+     - 7 800
+
+``model_agreement`` (at most 30 mV at every corner) and ``pce_best_load`` (at least 15 % at
+typical) are met, and so is the stretch row of 25 % at typical. The speed-up is the transistor
+run's time over the model's start-up run, on a loaded machine, and has no limit. At typical the
+model's output lies 20 mV below the transistors'. That gap was not traced to one term; the
+shortfalls listed above are where it would be sought.
+
+The transistor run at the model's best load at typical (``make pce-transistor``, the ``pce``
+testbench at 5.16 MOhm, settled) gives 39.6 %, with 146.6 nW at the generator's terminals and
+58.0 nW into the load at 0.547 V, against the model's 37.9 % at the same load.
 
 The planted fault
 -----------------

@@ -50,64 +50,84 @@ schematics.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on this revision, that is the
-whole `signoff run` of each configuration in `signoff/`, with the booster and the pump
-extracted and the clock driver and the detector on their schematics. The corners are typical
-(tt, 27 C), slow_cold (ss, 0 C, wcs passives) and fast_hot (ff, 70 C, bcs passives), and each
-locked row on the whole circuit or the detector is also run at 0, 27 and 70 C at every process
-corner.
+Every figure below comes from one clean-clone run of `.ci/run` (revision 266df98, the
+revision that added the model; the later revisions changed only documents and the datasheet's
+table generator), that is the whole `signoff run` of each configuration in `signoff/`. The
+column "From" says what was simulated: "whole, extracted" is the whole circuit with the
+booster and the pump extracted from their layout and the clock driver and the detector on their
+schematics; "detector" is the detector's schematic alone; "model" is the real-number model,
+whose parameters the `model` testbench fits at that corner from runs of the same whole,
+extracted circuit. The corners are typical (tt, 27 C), slow_cold (ss, 0 C, wcs passives) and
+fast_hot (ff, 70 C, bcs passives), and each locked row on the whole circuit or the detector is
+also run at 0, 27 and 70 C at every process corner. The datasheet (`doc/datasheet.rst`) lists
+every row with its least, typical and greatest value.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Output at 1 ms, Vin 0.30 V, typical | at least 0.65 V | 0.778 V | typical, 27 C |
-| Output at 1 ms, Vin 0.30 V, every corner | at least 0.55 V | 0.701 V worst, 0.794 V best | slow_cold, 0 C |
-| Time to 0.55 V, Vin 0.30 V, typical | at most 0.5 ms | 0.190 ms | typical, 27 C |
-| READY at 1 ms over OUT, every corner | at least 0.9 | 0.9997 worst | fast_hot, 70 C |
-| Input power, Vin 0.40 V, unloaded, settled | at most 0.6 uW | 0.111 uW | typical, 27 C |
-| Rising ready threshold at 5 V/ms, every corner | 0.32 to 0.48 V | 0.375 to 0.450 V | nine points |
-| Rising ready threshold, 3 sigma of 30 samples | 0.32 to 0.48 V | 0.363 to 0.472 V | three corners |
-| Spread of the unloaded output, sigma over mean, 30 samples | at most 5 % | 0.053 % | typical, 27 C |
-| Output at 1 ms, Vin 0.25 V (stretch) | at least 0.50 V | 0.637 V | typical, 27 C |
-| Model agreement, efficiency at the best load | 30 mV, 15 % | not built yet | |
+| Row | Limit | Figure | Where | From |
+|---|---|---|---|---|
+| Output at 1 ms, Vin 0.30 V, typical | at least 0.65 V | 0.778 V | typical, 27 C | whole, extracted |
+| Output at 1 ms, Vin 0.30 V, every corner | at least 0.55 V | 0.701 V worst, 0.794 V best | slow_cold, 0 C | whole, extracted |
+| Time to 0.55 V, Vin 0.30 V, typical | at most 0.5 ms | 0.190 ms | typical, 27 C | whole, extracted |
+| READY at 1 ms over OUT, every corner | at least 0.9 | 0.9997 worst | fast_hot, 70 C | whole, extracted |
+| Input power, Vin 0.40 V, unloaded, settled | at most 0.6 uW | 0.110 uW | typical, 27 C | whole, extracted |
+| Rising ready threshold at 5 V/ms, every corner | 0.32 to 0.48 V | 0.375 to 0.450 V | nine points | detector |
+| Rising ready threshold, 3 sigma of 30 samples | 0.32 to 0.48 V | 0.363 to 0.472 V | three corners | detector |
+| Spread of the unloaded output, sigma over mean, 30 samples | at most 5 % | 0.053 % | typical, 27 C | whole, extracted |
+| Model output against the transistors at 1 ms, every corner | at most 30 mV | 20.1 mV worst, 0.2 mV at slow_cold, 4.5 mV at fast_hot | typical | model and whole, extracted |
+| Efficiency at the best resistive load | at least 15 % | 37.9 % at 5.16 MOhm | typical | model |
+| Output at 1 ms, Vin 0.25 V (stretch) | at least 0.50 V | 0.637 V | typical, 27 C | whole, extracted |
+| Efficiency at the best resistive load (stretch) | at least 25 % | 37.9 % | typical | model |
+
+At the model's best load at typical, the whole circuit settled on transistors gives 39.6 %
+(`make pce-transistor`, 146.6 nW in, 58.0 nW out at 0.547 V; whole, extracted).
 
 Project rows from the design reviews, from the same run:
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| First crossing of READY during start-up | 0.32 to 0.48 V | 0.363 to 0.447 V | nine points |
-| Output at 1 ms, fast_hot at its own Vin of 0.40 V | at least 0.55 V | 1.020 V | fast_hot, 70 C |
-| Highest inner node, fast_hot, Vin 0.40 V | at most 1.26 V | 1.091 V | fast_hot, 70 C |
-| Mean substrate current over the start-up | at most 10 nA | 1.74 nA | fast_hot, 70 C, Vin 0.40 V |
-| Rising ready threshold at 0.5 V/ms, every corner and with mismatch | 0.32 to 0.48 V | 0.334 to 0.448 V | nine points |
-| Hysteresis on the 0.5 V/ms ramp | 30 to 100 mV | 58 to 76 mV | nine points |
-| Hysteresis on the 5 V/ms ramp | 30 to 100 mV | 72 to 96 mV, 148 mV at ss 0 C | unmet, listed |
-| Detector supply at OUT = 0.7 V | at most 15 nA | 12.2 nA | fast_hot, 70 C |
-| GA below 0.1 VIN before PH1 reaches 0.1 VIN | positive | 2.4 ns, 2.3 ns lowest of 30 samples | fast_hot |
-| GA at the end of its window | at least 1.7 VIN | 1.774 VIN, 1.763 VIN lowest of 30 samples | fast_hot |
-| Phase change, CLK to the rising gate | at most 2.2 us | 1.57 us | slow_cold |
-| Charge returned to the generator per period | at most 0.1 pC | 0.033 pC | slow_cold |
-| Threshold at sf and fs, 3 sigma of 30 samples, both ramps | 0.32 to 0.48 V | 0.330 to 0.478 V | sf 0 C, sf 70 C |
-| Hysteresis at sf and fs, both ramps | 30 to 100 mV | 57 to 92 mV | sf and fs, 0 to 70 C |
-| Clock driver rows at sf and fs, 0 and 70 C | as above | all met, GA at 1.830 VIN or more | `signoff/firkick_skew.toml` |
-| Booster alone, GA at the end of its window | at least 1.7 VIN | 1.785 VIN | fast_hot, extracted |
-| Pump alone, output over VIN after three periods | at least 1.6 | 1.723 | slow_cold, extracted |
+| Row | Limit | Figure | Where | From |
+|---|---|---|---|---|
+| First crossing of READY during start-up | 0.32 to 0.48 V | 0.363 to 0.447 V | nine points | whole, extracted |
+| Output at 1 ms, fast_hot at its own Vin of 0.40 V | at least 0.55 V | 1.020 V | fast_hot, 70 C | whole, extracted |
+| Highest inner node, fast_hot, Vin 0.40 V | at most 1.26 V | 1.091 V | fast_hot, 70 C | whole, extracted |
+| Mean substrate current over the start-up | at most 10 nA | 1.74 nA | fast_hot, 70 C, Vin 0.40 V | whole, extracted |
+| Rising ready threshold at 0.5 V/ms, every corner and with mismatch | 0.32 to 0.48 V | 0.334 to 0.448 V | nine points | detector |
+| Hysteresis on the 0.5 V/ms ramp | 30 to 100 mV | 58 to 76 mV | nine points | detector |
+| Hysteresis on the 5 V/ms ramp | 30 to 100 mV | 72 to 96 mV, 148 mV at ss 0 C | unmet, listed | detector |
+| Detector supply at OUT = 0.7 V | at most 15 nA | 12.2 nA | fast_hot, 70 C | detector |
+| GA below 0.1 VIN before PH1 reaches 0.1 VIN | positive | 2.4 ns, 2.3 ns lowest of 30 samples | fast_hot | driver, booster and pump, extracted |
+| GA at the end of its window | at least 1.7 VIN | 1.774 VIN, 1.763 VIN lowest of 30 samples | fast_hot | driver, booster and pump, extracted |
+| Phase change, CLK to the rising gate | at most 2.2 us | 1.57 us | slow_cold | driver, booster and pump, extracted |
+| Charge returned to the generator per period | at most 0.1 pC | 0.033 pC | slow_cold | driver, booster and pump, extracted |
+| Threshold at sf and fs, 3 sigma of 30 samples, both ramps | 0.32 to 0.48 V | 0.330 to 0.478 V | sf 0 C, sf 70 C | detector |
+| Hysteresis at sf and fs, both ramps | 30 to 100 mV | 57 to 92 mV | sf and fs, 0 to 70 C | detector |
+| Clock driver rows at sf and fs, 0 and 70 C | as above | all met, GA at 1.830 VIN or more | `signoff/firkick_skew.toml` | driver, booster and pump, extracted |
+| Booster alone, GA at the end of its window | at least 1.7 VIN | 1.785 VIN | fast_hot | booster, extracted |
+| Pump alone, output over VIN after three periods | at least 1.6 | 1.723 | slow_cold | pump, extracted |
 
 At the crossings outside CI (`make crossings`, in `doc/corners.rst`) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
 row at ss, 0 C with bcs passives, both listed in `signoff/pending`. Ten mismatch samples of the
-start-up at slow_cold give 0.700 V at 1 ms at worst.
+start-up at slow_cold give 0.700 V at 1 ms at worst. Those runs were made with the earlier
+options of the startup testbench (20 ns largest step, charge tolerance 1e-16).
 
-The planted faults are both caught: the gate phases of the input switches exchanged at the top
-level move the unloaded output by 28 mV in the spread testbench's 0.2 ms (limit 5 mV), and the
-output switch wells strapped to OUT in the pump's layout fail its LVS.
+The three planted faults are caught: the gate phases of the input switches exchanged at the top
+level move the unloaded output by 28 mV in the spread testbench's 0.2 ms (limit 5 mV); the
+output switch wells strapped to OUT in the pump's layout fail its LVS; and the PH1 pull-down of
+the clock driver with its gate on VIN, on under the pull-up, brings the model's efficiency at
+the best load to 8.2 % (limit 15 %; `doc/model.rst`).
 
-`.ci/run` took 37.5 minutes on 8 cores (276 CPU minutes) in one clean-clone run and 34.1 minutes in a second, over the 30-minute aim. The startup
-testbench takes 133 CPU minutes in 11 runs of about 12 minutes, the spread testbench 72 in 31
-runs, the clock testbench 51 in 37 runs (30 of them the mismatch set at fast_hot), and the
-detector 22 in 465 short runs. The small configurations run beside the whole circuit's.
-Reaching 30 minutes would need about 50 fewer CPU minutes. A maximum step of 100 ns in place of
-20 ns in the startup testbench gave 0.778120 V against 0.778109 V at typical and took 9 % less
-time, but it was not checked at every corner, so the startup testbench keeps 20 ns.
+`.ci/run` took 40.9 minutes on 8 cores (2455 s) in that clean-clone run, over the 30-minute
+aim. The setup, the unit tests and the layout took under a minute; the whole circuit's
+sign-off 32.3 minutes, with the three small configurations beside it; and the two faults of
+`signoff/firkick.toml` 8.0 minutes after it, most of it the `model` testbench's 1 ms
+transistor run at typical, which the efficiency fault must rerun. The runs of the whole
+circuit's sign-off took 255 minutes of loaded cores: the startup testbench 116 in 11 runs of
+about 10.5 minutes, the spread testbench 57 in 31 runs, the clock testbench 32 in 33 runs, the
+`model` testbench 26 in 3 runs of five simulations each, the detector 19 in 369 short runs and
+the idle testbench 5. The detector and clock rows at sf and fs took 18 more. The startup
+testbench's largest step is 30 ns, which gave vout_1ms within 0.1 mV of the 20 ns runs at all
+eleven points. A 50 ns step was 40 % faster on the clean circuit, but it stopped with 'timestep
+too small' on two patched copies of it (`doc/design_notes.rst`), so it was not kept. Reaching
+30 minutes would need the fault's 8 minutes and about 25 more CPU minutes off the whole
+circuit's sign-off.
 
 ![Start-up at typical](doc/startup_typical.png)
 
@@ -115,8 +135,9 @@ The plot is the startup testbench at typical, 27 C, Vin 0.30 V, from the same ru
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, and the `signoff` command, which
-the project uses for every corner run and for its sign-off. Only a run whose last line is
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Icarus Verilog (`iverilog` and
+`vvp`, for the model), and the `signoff` command, which the project uses for every corner run
+and for its sign-off. Only a run whose last line is
 `SIGNOFF PASS` is signed off. From a fresh clone:
 
 ```
@@ -166,6 +187,7 @@ The longer records run outside CI, each as a make target:
 | `make model-params` | the `model` testbench at the three corners, leaving each corner's fitted parameters in `build/model/` |
 | `make model-sweeps` | the model's output and PCE against load, output at 1 ms against Vin, and the time to 0.55 V against load, written to `doc/model/` (needs `make model-params`) |
 | `make pce-transistor` | the whole circuit settled into the model's best load at typical; its figures go to `doc/model/transistor_pce.txt` |
+| `make datasheet-table` | the datasheet's electrical table (`doc/datasheet_table.rst`) from the last `make test` run in `build/signoff/` |
 | `make datasheet-plots` | the datasheet's plots in `doc/`, from the last `make test` run in `build/signoff/` and the model sweeps |
 
 ## Documents
