@@ -267,6 +267,16 @@ The startup runs took most of the CI time
    at typical: ``reltol=1e-3``, and ``reltol=3e-4`` or ``trtol=20`` together with 1 fC. KLU in
    place of ngspice's sparse solver was slower.
 
+The whole CI run stays over 30 minutes
+   With the ``model`` testbench and the second circuit fault, a clean-clone ``.ci/run`` took
+   40.9 minutes on 8 cores: 32.3 for the whole circuit's sign-off and 8.0 for its two faults
+   after it, most of that the efficiency fault's rerun of the ``model`` testbench, whose 1 ms
+   transistor run takes about 7.5 minutes alone. The attempts so far: the first circuit fault
+   moved from the startup row to the 0.2 ms spread row; the charge tolerance and the largest
+   step of the long testbenches, of which 1 fC and 30 ns stand (the note above, and the next);
+   ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The aim stays
+   unmet and is listed with its figure.
+
 A 50 ns step stopped the startup runs of two patched copies
    With the 50 ns largest step, two copies of the circuit with a patched clock driver (the PH
    drivers' kick capacitors ten times too small, and the PH routes loaded with 50 pF) stopped
