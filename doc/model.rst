@@ -104,6 +104,13 @@ testbench in the same command (see the README's testbench table). None is typed 
      - READY set and release levels on OUT
      - the detector alone, OUT ramped at 5 V/ms
 
+The terms of the output error budget (the settled Dickson equation of the Output error budget)
+are these parameters under the model's names, in the same units: VD1 is ``vd_in``, the odd
+(hybrid) switch drop is ``vd_odd``, the output switch drop is ``vd_out``, the coupling loss of
+stage k is the swing times ``beta_k / (1 + beta_k)``, CP is ``c_pump`` and f is the clock
+frequency, 1 / (2 T). The model's drops are the residual drops at the end of an RC transfer,
+so at a load they add the part of ``tau_odd`` and ``tau_out`` that the window leaves.
+
 The block run (``benches/model_blocks.sp``) holds OUT at 1.5, 1.7, 1.9, 2.1 and 2.3 VIN, seven
 periods at the first level, which also covers the start of the driver and the booster, and two
 more at each later one. Every node level is read just before its own plate moves. The fit

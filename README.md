@@ -59,7 +59,7 @@ schematics; "detector" is the detector's schematic alone; "model" is the real-nu
 whose parameters the `model` testbench fits at that corner from runs of the same whole,
 extracted circuit. The corners are typical (tt, 27 C), slow_cold (ss, 0 C, wcs passives) and
 fast_hot (ff, 70 C, bcs passives), and each locked row on the whole circuit or the detector is
-also run at 0, 27 and 70 C at every process corner. The datasheet (`doc/datasheet.rst`) lists
+also run at 0, 27 and 70 C at every process corner. The Firkick datasheet (section Electrical characteristics) lists
 every row with its least, typical and greatest value.
 
 | Row | Limit | Figure | Where | From |
@@ -102,7 +102,7 @@ Project rows from the design reviews, from the same run:
 | Booster alone, GA at the end of its window | at least 1.7 VIN | 1.785 VIN | fast_hot | booster, extracted |
 | Pump alone, output over VIN after three periods | at least 1.6 | 1.723 | slow_cold | pump, extracted |
 
-At the crossings outside CI (`make crossings`, in `doc/corners.rst`) every startup run
+At the crossings outside CI (`make crossings`, recorded in Corners and crossings) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
 row at ss, 0 C with bcs passives, both listed in `signoff/pending`. Ten mismatch samples of the
 start-up at slow_cold give 0.700 V at 1 ms at worst. Those runs were made with the earlier
@@ -112,7 +112,7 @@ The three planted faults are caught: the gate phases of the input switches excha
 level move the unloaded output by 28 mV in the spread testbench's 0.2 ms (limit 5 mV); the
 output switch wells strapped to OUT in the pump's layout fail its LVS; and the PH1 pull-down of
 the clock driver with its gate on VIN, on under the pull-up, brings the model's efficiency at
-the best load to 8.2 % (limit 15 %; `doc/model.rst`).
+the best load to 8.2 % (limit 15 %; Real-number model, section The planted fault).
 
 `.ci/run` took 40.9 minutes on 8 cores (2455 s) in that clean-clone run, over the 30-minute
 aim. The setup, the unit tests and the layout took under a minute; the whole circuit's
@@ -125,7 +125,7 @@ about 10.5 minutes, the spread testbench 57 in 31 runs, the clock testbench 32 i
 the idle testbench 5. The detector and clock rows at sf and fs took 18 more. The startup
 testbench's largest step is 30 ns, which gave vout_1ms within 0.1 mV of the 20 ns runs at all
 eleven points. A 50 ns step was 40 % faster on the clean circuit, but it stopped with 'timestep
-too small' on two patched copies of it (`doc/design_notes.rst`), so it was not kept. Reaching
+too small' on two patched copies of it (Design notes, section Testbenches), so it was not kept. Reaching
 30 minutes would need the fault's 8 minutes and about 25 more CPU minutes off the whole
 circuit's sign-off.
 
