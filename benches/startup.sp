@@ -29,7 +29,7 @@ xpnp_m2b_qb substrate xtop.xpump.vb xtop.xpump.qb pnpMPA a=34p p=200u
 .control
 set wr_singlescale
 set wr_vecnames
-tran 30n 1m uic
+tran 50n 1m uic
 wrdata startup.txt v(out) v(ready) i(vsense_out) i(vsense_substrate)
 + v(xtop.xpump.p1a) v(xtop.xpump.p1b) v(xtop.xpump.qa) v(xtop.xpump.qb)
 + v(xtop.xpump.p2a) v(xtop.xpump.p2b) v(xtop.ga) v(xtop.gb)

@@ -19,9 +19,14 @@ added and run once by ``signoff sim crossings/firkick_crossings.toml detector pu
 booster_block`` on the same revision. The startup and clock figures come from ``make crossings``.
 
 These runs used the earlier options of the long testbenches: a charge tolerance of 1e-16 and a
-maximum step of 20 ns in the startup testbench. The startup testbench now runs with 1e-15 and
-30 ns, which moved vout_1ms by at most 0.03 mV at the eleven points of the whole sign-off that
-were checked at 50 ns (see the design notes); the crossings were not rerun with them.
+largest step of 20 ns in the startup testbench. The startup testbench now runs with 1e-15 and
+50 ns. Its runs at the eight crossings and its ten mismatch samples below were made again with
+those options (``signoff sim crossings/firkick_crossings.toml startup`` and
+``make startup-mismatch``): every run completed, and no startup figure in the tables here
+moved by 1 mV (0.681 to 1.036 V at 1 ms against 1.037 V at the top before, READY at 0.9997 or
+more, first crossing 0.358 to 0.453 V, inner peak 0.730 to 1.098 V, mismatch worst 0.70025 V).
+The tables keep the figures of the earlier runs. The other testbenches of the crossings do not
+use those options and were not rerun.
 
 .. list-table::
    :header-rows: 1

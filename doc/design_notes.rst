@@ -273,17 +273,21 @@ The whole CI run stays over 30 minutes
    after it, most of that the efficiency fault's rerun of the ``model`` testbench, whose 1 ms
    transistor run takes about 7.5 minutes alone. The attempts so far: the first circuit fault
    moved from the startup row to the 0.2 ms spread row; the charge tolerance and the largest
-   step of the long testbenches, of which 1 fC and 30 ns stand (the note above, and the next);
+   step of the long testbenches, of which 1 fC and 50 ns stand (the note above, and the next);
    ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The aim stays
    unmet and is listed with its figure.
 
 A 50 ns step stopped the startup runs of two patched copies
    With the 50 ns largest step, two copies of the circuit with a patched clock driver (the PH
    drivers' kick capacitors ten times too small, and the PH routes loaded with 50 pF) stopped
-   with 'timestep too small' at the vertical PNP of M2A. Both ran with 30 ns and with 20 ns. A
-   step that stops on a nearby circuit leaves no margin for a mismatch sample or a crossing, so
-   the startup testbench now takes 30 ns; the clean-clone CI run of this revision is the check
-   that vout_1ms moved by less than 2 mV at its eleven points.
+   with 'timestep too small' at the vertical PNP of M2A. Both ran with 30 ns and with 20 ns, so
+   the startup testbench first took 30 ns. A step that stops on a nearby circuit could also stop
+   on a mismatch sample or a crossing of the real one, so 50 ns was then run on those: the eight
+   crossings of ``make crossings`` (0.681 to 1.036 V at 1 ms, inner peak 1.098 V at most), the
+   ten mismatch samples of ``make startup-mismatch`` (0.70025 V worst), and the copy with the
+   planted efficiency fault (0.738364 V against 0.738361 V at 30 ns). Every run completed, within
+   1 mV of the 20 ns runs, so the startup testbench takes 50 ns. The two patched copies
+   that stopped are not the product, and neither is a planted fault.
 
 Tools
 -----
