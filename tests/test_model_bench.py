@@ -2,6 +2,7 @@
 
 import subprocess
 import time
+from pathlib import Path
 
 import pytest
 
@@ -17,7 +18,11 @@ def test_transistor_deck_keeps_the_circuit_and_saves_out_and_ready(tmp_path):
     assert lines[2] == ".include /corner/cells.spice"
     assert ".save v(out) v(ready)" in lines
     assert "wrdata transistor.txt v(out) v(ready)" in lines
-    assert "tran 30n 1m uic" in lines
+    # the same 1 ms transient as the startup testbench
+    startup = (Path(__file__).parent.parent / "benches" / "startup.sp").read_text().splitlines()
+    transient = [line for line in startup if line.startswith("tran ")]
+    assert len(transient) == 1 and transient[0].endswith(" 1m uic")
+    assert transient[0] in lines
     # the startup testbench's sources, load and substrate probes stay
     for element in ("Vgen gen 0 PWL(0 0 10u {vdd})", "Rgen gen vin 1k", "Cout out 0 50p",
                     "xtop vin clk out_pin ready 0 firkick", "xenable enable ready out 0 sg13g2_inv_1"):
