@@ -269,9 +269,10 @@ The startup runs took most of the CI time
 
 The whole CI run stays over 30 minutes
    With the ``model`` testbench and the second circuit fault, a clean-clone ``.ci/run`` took
-   40.9 minutes on 8 cores: 32.3 for the whole circuit's sign-off and 8.0 for its two faults
-   after it, most of that the efficiency fault's rerun of the ``model`` testbench, whose 1 ms
-   transistor run takes about 7.5 minutes alone. The attempts so far: the first circuit fault
+   40.9 minutes on 8 cores with a 30 ns step in the startup testbench: 32.3 for the whole
+   circuit's sign-off and 8.0 for its two faults after it, most of that the efficiency fault's
+   rerun of the ``model`` testbench, whose 1 ms transistor run takes about 7.5 minutes alone. With
+   50 ns it took 32.8 minutes: 25.6 and 6.7. The attempts so far: the first circuit fault
    moved from the startup row to the 0.2 ms spread row; the charge tolerance and the largest
    step of the long testbenches, of which 1 fC and 50 ns stand (the note above, and the next);
    ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The aim stays

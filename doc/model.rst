@@ -157,25 +157,26 @@ their schematics) gives, at 1 ms from a discharged 50 pF:
      - 20.1
      - 37.9
      - 5.16
-     - 10 000
+     - 8 700
    * - slow_cold
      - 0.7010
      - 0.7008
      - 0.2
      - 34.7
      - 5.33
-     - 7 000
+     - 5 300
    * - fast_hot
      - 0.7585
      - 0.7630
      - 4.5
      - 25.2
      - 3.48
-     - 7 800
+     - 13 300
 
 ``model_agreement`` (at most 30 mV at every corner) and ``pce_best_load`` (at least 15 % at
 typical) are met, and so is the stretch row of 25 % at typical. The speed-up is the transistor
-run's time over the model's start-up run, on a loaded machine, and has no limit. At typical the
+run's time over the model's start-up run, on a loaded machine, so it varies from run to run,
+and has no limit. At typical the
 model's output lies 20 mV below the transistors'. That gap was not traced to one term; the
 shortfalls listed above are where it would be sought.
 

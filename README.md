@@ -50,9 +50,8 @@ schematics.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (revision 266df98, the
-revision that added the model; the later revisions changed only documents and the datasheet's
-table generator), that is the whole `signoff run` of each configuration in `signoff/`. The
+Every figure below comes from one clean-clone run of `.ci/run` (revision f32d4db; the later
+revisions changed only documents), that is the whole `signoff run` of each configuration in `signoff/`. The
 column "From" says what was simulated: "whole, extracted" is the whole circuit with the
 booster and the pump extracted from their layout and the clock driver and the detector on their
 schematics; "detector" is the detector's schematic alone; "model" is the real-number model,
@@ -84,7 +83,7 @@ Project rows from the design reviews, from the same run:
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
-| First crossing of READY during start-up | 0.32 to 0.48 V | 0.363 to 0.447 V | nine points | whole, extracted |
+| First crossing of READY during start-up | 0.32 to 0.48 V | 0.363 to 0.448 V | nine points | whole, extracted |
 | Output at 1 ms, fast_hot at its own Vin of 0.40 V | at least 0.55 V | 1.020 V | fast_hot, 70 C | whole, extracted |
 | Highest inner node, fast_hot, Vin 0.40 V | at most 1.26 V | 1.091 V | fast_hot, 70 C | whole, extracted |
 | Mean substrate current over the start-up | at most 10 nA | 1.74 nA | fast_hot, 70 C, Vin 0.40 V | whole, extracted |
@@ -106,7 +105,8 @@ At the crossings outside CI (`make crossings`, recorded in Corners and crossings
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
 row at ss, 0 C with bcs passives, both listed in `signoff/pending`. Ten mismatch samples of the
 start-up at slow_cold give 0.700 V at 1 ms at worst. Those runs were made with the earlier
-options of the startup testbench (20 ns largest step, charge tolerance 1e-16).
+options of the startup testbench (20 ns largest step, charge tolerance 1e-16); its startup runs
+were made again with the present ones, 50 ns and 1e-15, and moved by less than 1 mV.
 
 The three planted faults are caught: the gate phases of the input switches exchanged at the top
 level move the unloaded output by 28 mV in the spread testbench's 0.2 ms (limit 5 mV); the
@@ -114,20 +114,19 @@ output switch wells strapped to OUT in the pump's layout fail its LVS; and the P
 the clock driver with its gate on VIN, on under the pull-up, brings the model's efficiency at
 the best load to 8.2 % (limit 15 %; Real-number model, section The planted fault).
 
-`.ci/run` took 40.9 minutes on 8 cores (2455 s) in that clean-clone run, over the 30-minute
+`.ci/run` took 32.8 minutes on 8 cores (1966 s) in that clean-clone run, over the 30-minute
 aim. The setup, the unit tests and the layout took under a minute; the whole circuit's
-sign-off 32.3 minutes, with the three small configurations beside it; and the two faults of
-`signoff/firkick.toml` 8.0 minutes after it, most of it the `model` testbench's 1 ms
+sign-off 25.6 minutes, with the three small configurations beside it; and the two faults of
+`signoff/firkick.toml` 6.7 minutes after it, most of it the `model` testbench's 1 ms
 transistor run at typical, which the efficiency fault must rerun. The runs of the whole
-circuit's sign-off took 255 minutes of loaded cores: the startup testbench 116 in 11 runs of
-about 10.5 minutes, the spread testbench 57 in 31 runs, the clock testbench 32 in 33 runs, the
-`model` testbench 26 in 3 runs of five simulations each, the detector 19 in 369 short runs and
-the idle testbench 5. The detector and clock rows at sf and fs took 18 more. The startup
-testbench's largest step is 30 ns, which gave vout_1ms within 0.1 mV of the 20 ns runs at all
-eleven points. A 50 ns step was 40 % faster on the clean circuit, but it stopped with 'timestep
-too small' on two patched copies of it (Design notes, section Testbenches), so it was not kept. Reaching
-30 minutes would need the fault's 8 minutes and about 25 more CPU minutes off the whole
-circuit's sign-off.
+circuit's sign-off took 201 minutes of loaded cores: the startup testbench 87 in 11 runs of
+about 7.9 minutes, the spread testbench 44 in 31 runs, the clock testbench 29 in 33 runs, the
+`model` testbench 21 in 3 runs of five simulations each, the detector 16 in 369 short runs and
+the idle testbench 4. The detector and clock rows at sf and fs took 14 more. The startup
+testbench's largest step is 50 ns, which gave vout_1ms within 0.013 mV of the 30 ns runs at all
+eleven points; with 30 ns two clean-clone runs took 40.9 and 36.5 minutes. Reaching 30 minutes
+would need about 3 more minutes, which no change tried so far gives without a risk to the
+figures (Design notes, section Testbenches).
 
 ![Start-up at typical](doc/startup_typical.png)
 
