@@ -36,7 +36,9 @@ save v(out) v(gen) v(vin) v(clk) v(ga) v(gb) v(ph1) v(ph2) v(xclock.doubled)
 + i(Vgen) i(Vload_ph1) i(Vload_ph2) i(Vsense_clock) i(Vsense_booster) i(Vsense_bk1) i(Vsense_bk2)
 
 * run 10 periods of start-up, then measure the period from 105 us to 115 us
-tran 5n 115.2u 0 20n uic
+* The 50 ns largest step moved no margin by more than 0.1 ns against 20 ns, at the three
+* corners and at sf and fs, 0 and 70 C, and takes 8 to 12 % less time.
+tran 5n 115.2u 0 50n uic
 
 * derived waveforms
 let back = i(Vgen) * (i(Vgen) gt 0)

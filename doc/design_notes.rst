@@ -278,6 +278,26 @@ The whole CI run stays over 30 minutes
    ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The aim stays
    unmet and is listed with its figure.
 
+The small configurations ran beside the rows, and the fault tail left seven cores idle
+   The faults of the whole circuit start only after all its rows, and the efficiency fault's
+   rerun of the ``model`` testbench then keeps one core busy for about 7 minutes. The three
+   small configurations ran beside the rows and took about 14 of their core-minutes. The
+   sign-off target now starts them when the whole circuit's faults have begun (its faults
+   folder appears) or its run has ended, with 4 cores each.
+
+Looser steps and tolerances, tried again
+   On the first 100 us of the startup testbench at typical (8 580 time points and 37 s on an
+   idle core): a 100 ns largest step saved 6 % of the time, ``trtol=10`` 5 %, and
+   ``abstol=1e-11`` with ``vntol=1e-5`` 6 %. Removing the four PNPs saved nothing.
+   ``chgtol=1e-14`` and trapezoidal integration stopped with 'timestep too small' at the PNP
+   of M2A within 65 us. ``reltol=2e-4`` with a 100 ns step saved 21 %, but its full 1 ms run
+   at slow_cold, 70 C stopped in the same way at 330 us. Eight runs side by side took 38 s each,
+   so the machine's own load does not slow a run. The spread testbench with a 100 ns step saved
+   3.5 %, and its output moved by 0.1 uV. None of these is kept. The clock testbench's largest
+   step went from 20 to 50 ns. This saves 8 to 12 % of its time. Against 20 ns, at the three
+   corners and at sf and fs, 0 and 70 C, no margin moved by more than 0.1 ns, q_back moved by
+   0.3 % at most, and the output at the end moved by 0.3 mV at most.
+
 A 50 ns step stopped the startup runs of two patched copies
    With the 50 ns largest step, two copies of the circuit with a patched clock driver (the PH
    drivers' kick capacitors ten times too small, and the PH routes loaded with 50 pF) stopped
