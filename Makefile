@@ -45,8 +45,9 @@ pytest: venv
 	$(PYTHON) -m pytest -q
 
 # every configuration. The whole circuit's rows fill the 8 cores, and its faults then rerun
-# one long testbench on one core, so the small configurations wait for the whole circuit's
-# faults folder (or for its end) and run in that tail.
+# one long testbench on one core, so the other configurations (the clock driver's rows, the
+# skewed corners and the two drawn cells) wait for the whole circuit's faults folder, or for
+# its end, and run in that tail on 6 cores.
 signoff: venv layout
 	mkdir -p build
 	rm -rf build/signoff/firkick
@@ -54,7 +55,7 @@ signoff: venv layout
 	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/firkick/faults ]; do sleep 5; done; \
 	status=0; for config in signoff/firkick_*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "signoff: $$config"; signoff run -j 4 $$config || status=1; \
+	    echo "signoff: $$config"; signoff run -j 6 $$config || status=1; \
 	done; \
 	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
 	cat build/signoff_firkick.log; exit $$status

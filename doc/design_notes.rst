@@ -283,7 +283,11 @@ The small configurations ran beside the rows, and the fault tail left seven core
    rerun of the ``model`` testbench then keeps one core busy for about 7 minutes. The three
    small configurations ran beside the rows and took about 14 of their core-minutes. The
    sign-off target now starts them when the whole circuit's faults have begun (its faults
-   folder appears) or its run has ended, with 4 cores each.
+   folder appears) or its run has ended. With that alone a clean-clone ``.ci/run`` took 31.3
+   minutes: 24.1 for the whole circuit's rows and 6.7 for its faults. The clock driver's rows,
+   all of them the project's own, then moved with the clock testbench into a configuration of
+   their own, ``signoff/firkick_clock.toml``, with the same corners, samples and limits, and
+   run in the same tail with the other small configurations, on 6 cores.
 
 Looser steps and tolerances, tried again
    On the first 100 us of the startup testbench at typical (8 580 time points and 37 s on an

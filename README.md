@@ -79,7 +79,8 @@ every row with its least, typical and greatest value.
 At the model's best load at typical, the whole circuit settled on transistors gives 39.6 %
 (`make pce-transistor`, 146.6 nW in, 58.0 nW out at 0.547 V; whole, extracted).
 
-Project rows from the design reviews, from the same run:
+Project rows from the design reviews, from the same run (the clock driver's rows are in
+`signoff/firkick_clock.toml`, and those at sf and fs in `signoff/firkick_skew.toml`):
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
@@ -152,6 +153,7 @@ prints.
 | Configuration | What it signs off |
 |---|---|
 | `signoff/firkick.toml` | every locked row and the project rows on the whole circuit, at typical, slow_cold and fast_hot |
+| `signoff/firkick_clock.toml` | the clock driver's sequencing rows with the booster and the pump, at typical, slow_cold and fast_hot and with 30 mismatch samples at fast_hot |
 | `signoff/firkick_skew.toml` | the detector and the clock driver at sf and fs, 0 to 70 C |
 | `signoff/firkick_pump.toml` | the drawn pump: DRC, LVS, extraction, one row on the pump alone, the layout fault |
 | `signoff/firkick_booster.toml` | the drawn booster: DRC, LVS, extraction, one row on the booster alone |
