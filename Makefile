@@ -44,18 +44,21 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-# every configuration. The whole circuit's rows fill the 8 cores, and its faults then rerun
-# one long testbench on one core, so the other configurations (the clock driver's rows, the
-# skewed corners and the two drawn cells) wait for the whole circuit's faults folder, or for
-# its end, and run in that tail on 6 cores.
+# every configuration. The whole circuit's runs fill the 8 cores until its last row's run,
+# input_switch_refill, is handed out; from then on its cores fall idle one by one, and its
+# faults rerun one long testbench on one core. The other configurations (the project's own
+# rows, the skewed corners and the two drawn cells) wait for that last run's folder, for the
+# faults folder or for the end, and then run at the lowest priority, so that they take only
+# the cores that the whole circuit leaves idle.
 signoff: venv layout
 	mkdir -p build
 	rm -rf build/signoff/firkick
 	signoff run $(CONFIG) > build/signoff_firkick.log 2>&1 & main=$$!; \
-	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/firkick/faults ]; do sleep 5; done; \
+	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/firkick/spec/input_switch ] \
+	    && [ ! -d build/signoff/firkick/faults ]; do sleep 5; done; \
 	status=0; for config in signoff/firkick_*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "signoff: $$config"; signoff run -j 6 $$config || status=1; \
+	    echo "signoff: $$config"; nice -n 19 signoff run -j 6 $$config || status=1; \
 	done; \
 	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
 	cat build/signoff_firkick.log; exit $$status

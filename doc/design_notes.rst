@@ -281,13 +281,22 @@ The whole CI run stays over 30 minutes
 The small configurations ran beside the rows, and the fault tail left seven cores idle
    The faults of the whole circuit start only after all its rows, and the efficiency fault's
    rerun of the ``model`` testbench then keeps one core busy for about 7 minutes. The three
-   small configurations ran beside the rows and took about 14 of their core-minutes. The
-   sign-off target now starts them when the whole circuit's faults have begun (its faults
-   folder appears) or its run has ended. With that alone a clean-clone ``.ci/run`` took 31.3
-   minutes: 24.1 for the whole circuit's rows and 6.7 for its faults. The clock driver's rows,
-   all of them the project's own, then moved with the clock testbench into a configuration of
-   their own, ``signoff/firkick_clock.toml``, with the same corners, samples and limits, and
-   run in the same tail with the other small configurations, on 6 cores.
+   small configurations ran beside the rows and took about 14 of their core-minutes.
+
+   - First the sign-off target started them when the whole circuit's faults had begun (its
+     faults folder appears) or its run had ended. A clean-clone ``.ci/run`` then took 31.3
+     minutes: 24.1 for the whole circuit's rows and 6.7 for its faults.
+   - Then the clock driver's rows, all of them the project's own, moved with the clock
+     testbench into a configuration of their own, with the same corners, samples and limits,
+     run in the same tail on 6 cores. The run took 30.3 minutes: 22.2 for the rows and 7.5 for
+     the tail. The rows' last 3 minutes left cores idle, because signoff hands out the runs in
+     the order of the rows, the specification's first, so the three ``model`` runs started at
+     13.3 minutes and the project's start-up at 0.40 V at 14.9, each about 7.5 minutes long.
+   - Now the start-up rows at fast_hot's own Vin of 0.40 V, whose run no locked row shares,
+     sit with the clock rows in ``signoff/firkick_project.toml``. The other configurations
+     start when the whole circuit's last run (``input_switch_refill``) is handed out, and run
+     at the lowest priority (``nice -n 19``), so they take only the cores that the whole
+     circuit leaves idle and do not slow its last runs or its faults.
 
 Looser steps and tolerances, tried again
    On the first 100 us of the startup testbench at typical (8 580 time points and 37 s on an

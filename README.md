@@ -79,8 +79,9 @@ every row with its least, typical and greatest value.
 At the model's best load at typical, the whole circuit settled on transistors gives 39.6 %
 (`make pce-transistor`, 146.6 nW in, 58.0 nW out at 0.547 V; whole, extracted).
 
-Project rows from the design reviews, from the same run (the clock driver's rows are in
-`signoff/firkick_clock.toml`, and those at sf and fs in `signoff/firkick_skew.toml`):
+Project rows from the design reviews, from the same run (the start-up at fast_hot's own Vin
+and the clock driver's rows are in `signoff/firkick_project.toml`, and the rows at sf and fs in
+`signoff/firkick_skew.toml`):
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
@@ -152,8 +153,8 @@ prints.
 
 | Configuration | What it signs off |
 |---|---|
-| `signoff/firkick.toml` | every locked row and the project rows on the whole circuit, at typical, slow_cold and fast_hot |
-| `signoff/firkick_clock.toml` | the clock driver's sequencing rows with the booster and the pump, at typical, slow_cold and fast_hot and with 30 mismatch samples at fast_hot |
+| `signoff/firkick.toml` | every locked row, and the project rows on the start-up and the spread at Vin 0.30 V, on the detector and on the input switch, at typical, slow_cold and fast_hot |
+| `signoff/firkick_project.toml` | project rows whose runs no locked row shares: the start-up at fast_hot's own Vin of 0.40 V, and the clock driver's sequencing at the three corners and with 30 mismatch samples at fast_hot |
 | `signoff/firkick_skew.toml` | the detector and the clock driver at sf and fs, 0 to 70 C |
 | `signoff/firkick_pump.toml` | the drawn pump: DRC, LVS, extraction, one row on the pump alone, the layout fault |
 | `signoff/firkick_booster.toml` | the drawn booster: DRC, LVS, extraction, one row on the booster alone |
