@@ -46,20 +46,25 @@ pytest: venv
 
 # every configuration. The whole circuit's runs fill the 8 cores until its last row's run,
 # input_switch_refill, is handed out; from then on its cores fall idle one by one, and its
-# faults rerun one long testbench on one core. The other configurations (the project's own
-# rows, the skewed corners and the two drawn cells) wait for that last run's folder, for the
-# faults folder or for the end, and then run at the lowest priority, so that they take only
-# the cores that the whole circuit leaves idle.
+# faults rerun one long testbench on one core. The other configurations wait for that last
+# run's folder, for the faults folder or for the end, and then run at the lowest priority, so
+# that they take only the cores that the whole circuit leaves idle: the project's own rows
+# (whose 0.40 V start-up is the longest run) on 5 cores, and beside them the skewed corners and
+# the two drawn cells, one after another, on 3.
+PROJECT := signoff/firkick_project.toml
+
 signoff: venv layout
 	mkdir -p build
 	rm -rf build/signoff/firkick
 	signoff run $(CONFIG) > build/signoff_firkick.log 2>&1 & main=$$!; \
 	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/firkick/spec/input_switch ] \
 	    && [ ! -d build/signoff/firkick/faults ]; do sleep 5; done; \
+	nice -n 19 signoff run -j 5 $(PROJECT) > build/signoff_firkick_project.log 2>&1 & project=$$!; \
 	status=0; for config in signoff/firkick_*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "signoff: $$config"; nice -n 19 signoff run -j 6 $$config || status=1; \
+	    case $$config in *.limits.toml|$(PROJECT)) continue;; esac; \
+	    echo "signoff: $$config"; nice -n 19 signoff run -j 3 $$config || status=1; \
 	done; \
+	echo "signoff: $(PROJECT)"; wait $$project || status=1; cat build/signoff_firkick_project.log; \
 	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
 	cat build/signoff_firkick.log; exit $$status
 

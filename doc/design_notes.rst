@@ -292,11 +292,15 @@ The small configurations ran beside the rows, and the fault tail left seven core
      the tail. The rows' last 3 minutes left cores idle, because signoff hands out the runs in
      the order of the rows, the specification's first, so the three ``model`` runs started at
      13.3 minutes and the project's start-up at 0.40 V at 14.9, each about 7.5 minutes long.
-   - Now the start-up rows at fast_hot's own Vin of 0.40 V, whose run no locked row shares,
-     sit with the clock rows in ``signoff/firkick_project.toml``. The other configurations
-     start when the whole circuit's last run (``input_switch_refill``) is handed out, and run
-     at the lowest priority (``nice -n 19``), so they take only the cores that the whole
-     circuit leaves idle and do not slow its last runs or its faults.
+   - Then the start-up rows at fast_hot's own Vin of 0.40 V, whose run no locked row shares,
+     joined the clock rows in ``signoff/firkick_project.toml``. The other configurations
+     started when the whole circuit's last run (``input_switch_refill``) was handed out, and
+     ran one after another at the lowest priority (``nice -n 19``), so they took only the
+     cores that the whole circuit left idle. The run took 29.3 minutes: 21.1 for the rows and
+     6.7 for the faults, but the skewed corners waited for the 0.40 V start-up, which ran for
+     8 minutes, and ended a minute after the faults.
+   - Now the project's configuration runs on 5 cores beside the others, which run one after
+     another on 3, all at the lowest priority.
 
 Looser steps and tolerances, tried again
    On the first 100 us of the startup testbench at typical (8 580 time points and 37 s on an
