@@ -267,7 +267,7 @@ The startup runs took most of the CI time
    at typical: ``reltol=1e-3``, and ``reltol=3e-4`` or ``trtol=20`` together with 1 fC. KLU in
    place of ngspice's sparse solver was slower.
 
-The whole CI run stays over 30 minutes
+The whole CI run was over 30 minutes
    With the ``model`` testbench and the second circuit fault, a clean-clone ``.ci/run`` took
    40.9 minutes on 8 cores with a 30 ns step in the startup testbench: 32.3 for the whole
    circuit's sign-off and 8.0 for its two faults after it, most of that the efficiency fault's
@@ -275,8 +275,8 @@ The whole CI run stays over 30 minutes
    50 ns it took 32.8 minutes: 25.6 and 6.7. The attempts so far: the first circuit fault
    moved from the startup row to the 0.2 ms spread row; the charge tolerance and the largest
    step of the long testbenches, of which 1 fC and 50 ns stand (the note above, and the next);
-   ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The aim stays
-   unmet and is listed with its figure.
+   ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The aim was
+   then unmet; the next note tells how it was met.
 
 The small configurations ran beside the rows, and the fault tail left seven cores idle
    The faults of the whole circuit start only after all its rows, and the efficiency fault's
@@ -300,7 +300,10 @@ The small configurations ran beside the rows, and the fault tail left seven core
      6.7 for the faults, but the skewed corners waited for the 0.40 V start-up, which ran for
      8 minutes, and ended a minute after the faults.
    - Now the project's configuration runs on 5 cores beside the others, which run one after
-     another on 3, all at the lowest priority.
+     another on 3, all at the lowest priority. A clean-clone ``.ci/run`` on revision 6d609ce
+     took 28.0 minutes: 20.8 for the whole circuit's rows and 6.7 for its faults, and every
+     other configuration ended before the faults did. Every figure was the same as in the run
+     before, and the aim of 30 minutes is met.
 
 Looser steps and tolerances, tried again
    On the first 100 us of the startup testbench at typical (8 580 time points and 37 s on an

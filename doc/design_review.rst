@@ -93,7 +93,7 @@ and ``input_switch`` testbenches at the three corners on the schematic.
      - The runs that CI needs were never counted.
      - moderate
      - One startup run is timed, and runs are planned to end within 30 minutes on 8 cores.
-     - Timing in the README. Over by 7.5 minutes: .ci/run took 37.5 minutes on 8 cores (276 CPU minutes). One startup run on the extracted core takes about 12 minutes of one loaded core, and the first planted fault now reruns only the 2-minute spread row.
+     - Timing in the README. Met: .ci/run took 28.0 minutes on 8 cores on a clean clone of revision 6d609ce (the whole circuit's rows 20.8 minutes, its faults 6.7). One startup run on the extracted core takes about 7 minutes of one loaded core with the 50 ns step, the first planted fault reruns only the spread row, and the configurations other than the whole circuit's run at the lowest priority in the cores that it leaves idle (Design notes, section Testbenches).
    * - R11
      - The slow_cold budget assumed that every switch drop doubles.
      - moderate

@@ -50,7 +50,7 @@ schematics.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (revision f32d4db; the later
+Every figure below comes from one clean-clone run of `.ci/run` (revision 6d609ce; the later
 revisions changed only documents), that is the whole `signoff run` of each configuration in `signoff/`. The
 column "From" says what was simulated: "whole, extracted" is the whole circuit with the
 booster and the pump extracted from their layout and the clock driver and the detector on their
@@ -116,19 +116,21 @@ output switch wells strapped to OUT in the pump's layout fail its LVS; and the P
 the clock driver with its gate on VIN, on under the pull-up, brings the model's efficiency at
 the best load to 8.2 % (limit 15 %; Real-number model, section The planted fault).
 
-`.ci/run` took 32.8 minutes on 8 cores (1966 s) in that clean-clone run, over the 30-minute
-aim. The setup, the unit tests and the layout took under a minute; the whole circuit's
-sign-off 25.6 minutes, with the three small configurations beside it; and the two faults of
-`signoff/firkick.toml` 6.7 minutes after it, most of it the `model` testbench's 1 ms
-transistor run at typical, which the efficiency fault must rerun. The runs of the whole
-circuit's sign-off took 201 minutes of loaded cores: the startup testbench 87 in 11 runs of
-about 7.9 minutes, the spread testbench 44 in 31 runs, the clock testbench 29 in 33 runs, the
-`model` testbench 21 in 3 runs of five simulations each, the detector 16 in 369 short runs and
-the idle testbench 4. The detector and clock rows at sf and fs took 14 more. The startup
-testbench's largest step is 50 ns, which gave vout_1ms within 0.013 mV of the 30 ns runs at all
-eleven points; with 30 ns two clean-clone runs took 40.9 and 36.5 minutes. Reaching 30 minutes
-would need about 3 more minutes, which no change tried so far gives without a risk to the
-figures (Design notes, section Testbenches).
+`.ci/run` took 28.0 minutes on 8 cores (1682 s) in that clean-clone run, within the 30-minute
+aim. The setup, the unit tests and the layout took under a minute; the rows of
+`signoff/firkick.toml` 20.8 minutes; and its two faults 6.7 minutes after them, most of it the
+`model` testbench's 1 ms transistor run at typical, which the efficiency fault must rerun. The
+whole circuit's runs took 153 minutes of loaded cores: the startup testbench 68 in 10 runs of
+about 6.8 minutes, the spread testbench 44 in 31 runs, the `model` testbench 22 in 3 runs of
+five simulations each, the detector 15 in 369 short runs and the idle testbench 4. The other
+four configurations start when the whole circuit's last run is handed out and run at the lowest
+priority, in the cores that it leaves idle at its end and during its faults (Makefile, target
+`signoff`). They ended before the faults did: `signoff/firkick_project.toml` (the 0.40 V
+start-up and the 33 clock runs) in 9.0 minutes, beside the skewed corners and the two drawn
+cells. The startup testbench's largest step is 50 ns and the clock testbench's 50 ns. Earlier
+clean-clone runs, with the small configurations beside the whole circuit's rows, took 32.8 and
+35.5 minutes, and with a 30 ns startup step 40.9 and 36.5 (Design notes, section Testbenches).
+The time of one run varies by about 10 % between runs on this machine.
 
 ![Start-up at typical](doc/startup_typical.png)
 
