@@ -275,8 +275,8 @@ The whole CI run was over 30 minutes
    50 ns it took 32.8 minutes: 25.6 and 6.7. The attempts so far: the first circuit fault
    moved from the startup row to the 0.2 ms spread row; the charge tolerance and the largest
    step of the long testbenches, of which 1 fC and 50 ns stand (the note above, and the next);
-   ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The aim was
-   then unmet; the next note tells how it was met.
+   ``reltol``, ``trtol`` and KLU, which stopped or ran slower (the note above). The next note
+   continues the attempts.
 
 The small configurations ran beside the rows, and the fault tail left seven cores idle
    The faults of the whole circuit start only after all its rows, and the efficiency fault's
@@ -303,7 +303,12 @@ The small configurations ran beside the rows, and the fault tail left seven core
      another on 3, all at the lowest priority. A clean-clone ``.ci/run`` on revision 6d609ce
      took 28.0 minutes: 20.8 for the whole circuit's rows and 6.7 for its faults, and every
      other configuration ended before the faults did. Every figure was the same as in the run
-     before, and the aim of 30 minutes is met.
+     before. The next clean-clone run, on 1ff62c1 (documents only), took 31.0 minutes: 22.6 for
+     the rows and 7.9 for the faults, with the fault's 1 ms transistor run at 468 s against 396 s
+     before. The same work ran about a tenth slower, so the aim is met only in a fast run and
+     stays listed with both figures. The lever not yet taken is a 100 ns largest step in the
+     startup testbench (6 % of each startup run, the note below), which needs the crossings,
+     mismatch samples and fault copies rerun before it can be kept.
 
 Looser steps and tolerances, tried again
    On the first 100 us of the startup testbench at typical (8 580 time points and 37 s on an

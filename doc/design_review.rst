@@ -93,7 +93,7 @@ and ``input_switch`` testbenches at the three corners on the schematic.
      - The runs that CI needs were never counted.
      - moderate
      - One startup run is timed, and runs are planned to end within 30 minutes on 8 cores.
-     - Timing in the README. Met: .ci/run took 28.0 minutes on 8 cores on a clean clone of revision 6d609ce (the whole circuit's rows 20.8 minutes, its faults 6.7). One startup run on the extracted core takes about 7 minutes of one loaded core with the 50 ns step, the first planted fault reruns only the spread row, and the configurations other than the whole circuit's run at the lowest priority in the cores that it leaves idle (Design notes, section Testbenches).
+     - Timing in the README. Met in one run and not in the next: .ci/run took 28.0 minutes on 8 cores on a clean clone of revision 6d609ce (the whole circuit's rows 20.8 minutes, its faults 6.7), and 31.0 minutes on 1ff62c1, which changed only documents (22.6 and 7.9), listed in signoff/pending. One startup run on the extracted core takes about 7 minutes of one loaded core with the 50 ns step, the first planted fault reruns only the spread row, and the configurations other than the whole circuit's run at the lowest priority in the cores that it leaves idle (Design notes, section Testbenches).
    * - R11
      - The slow_cold budget assumed that every switch drop doubles.
      - moderate

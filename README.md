@@ -117,8 +117,11 @@ the clock driver with its gate on VIN, on under the pull-up, brings the model's 
 the best load to 8.2 % (limit 15 %; Real-number model, section The planted fault).
 
 `.ci/run` took 28.0 minutes on 8 cores (1682 s) in that clean-clone run, within the 30-minute
-aim. The setup, the unit tests and the layout took under a minute; the rows of
-`signoff/firkick.toml` 20.8 minutes; and its two faults 6.7 minutes after them, most of it the
+aim, and 31.0 minutes (1862 s) in the next, on revision 1ff62c1, which changed only documents:
+there the whole circuit's rows took 22.6 minutes and its faults 7.9, the same work run about a
+tenth slower, so the aim is listed as unmet in `signoff/pending`. In the 28.0-minute run the
+setup, the unit tests and the layout took under a minute; the rows of `signoff/firkick.toml`
+20.8 minutes; and its two faults 6.7 minutes after them, most of it the
 `model` testbench's 1 ms transistor run at typical, which the efficiency fault must rerun. The
 whole circuit's runs took 153 minutes of loaded cores: the startup testbench 68 in 10 runs of
 about 6.8 minutes, the spread testbench 44 in 31 runs, the `model` testbench 22 in 3 runs of
