@@ -1,151 +1,35 @@
 Firkick clock driver and booster sequencing
 
-* Lower chgtol because the logic nodes hold a few fC. At the default 10 fC the
-* step control ignores them and the run stops with a too-small timestep at a
-* level-shifter flip.
-.option method=gear reltol=1e-4 chgtol=1e-15
-
-.include spice/firkick.spice
-
-* generator and clock
-Vgen gen 0 {vdd}
-Rgen gen vin 1k
-Vclk clk_source 0 PULSE(0 {vdd} 5u 100n 100n 4.9u 10u)
-Rclk clk_source clk 100k
-
-* blocks, each supply and booster drive through a sense source
-Vsense_clock vin vin_clock 0
-Vsense_booster vin vin_booster 0
-xclock vin_clock clk ga gb ph1 ph2 bk1_clock bk2_clock dn1 dn2 0 firkick_clock_driver
-Vsense_bk1 bk1_clock bk1 0
-Vsense_bk2 bk2_clock bk2 0
-xbooster vin_booster bk1 bk2 dn1 dn2 ga gb 0 firkick_booster
-
-* real pump with a discharged 50 pF output
-Vload_ph1 ph1 ph1_load 0
-Vload_ph2 ph2 ph2_load 0
-xpump vin ph1_load ph2_load ga gb out 0 firkick_pump
-Cout out 0 50p
-
-* routes and wells
-xloads vin ph1 ph2 bk1 bk2 dn1 dn2 ga gb out xpump.va xpump.vb xpump.wa xpump.wb
-+ xbooster.xa xbooster.xb 0 firkick_loads
+* Each corner's state at CLK rising edge 9, 95 us into the start-up from a discharged
+* output, is set from benches/clock_states.ic by the corner's clock_state. One whole
+* period runs before the measured one, so that a mismatch sample leaves the nominal
+* state before it is measured.
+.param clk_delay=0
+.csparam clock_state={clock_state}
+.csparam t_edge=10u
+.csparam period=10u
+.include benches/clock_fixture.inc
+.include benches/clock_states.ic
 
 .control
-save v(out) v(gen) v(vin) v(clk) v(ga) v(gb) v(ph1) v(ph2) v(xclock.doubled)
-+ i(Vgen) i(Vload_ph1) i(Vload_ph2) i(Vsense_clock) i(Vsense_booster) i(Vsense_bk1) i(Vsense_bk2)
+set wr_singlescale
+set wr_vecnames
 
-* run 10 periods of start-up, then measure the period from 105 us to 115 us
+* list the netlist's nodes for the check of the state file
+save all
+tran 1n 2n
+wrdata nodes.txt all
+destroy all
+delete all
+
+* run the period before and the measured one, CLK rising edges 9 to 11
 * The 50 ns largest step moved no margin by more than 0.1 ns against 20 ns, at the three
 * corners and at sf and fs, 0 and 70 C, and takes 8 to 12 % less time.
-tran 5n 115.2u 0 50n uic
-
-* derived waveforms
-let back = i(Vgen) * (i(Vgen) gt 0)
-let plates_high = v(ph1) * (v(ph1) ge v(ph2)) + v(ph2) * (v(ph2) gt v(ph1))
-let plate_charge = i(Vload_ph1) * (i(Vload_ph1) gt 0) + i(Vload_ph2) * (i(Vload_ph2) gt 0)
-let booster_charge = i(Vsense_bk1) * (i(Vsense_bk1) gt 0) + i(Vsense_bk2) * (i(Vsense_bk2) gt 0)
-let power_clock = v(vin) * i(Vsense_clock)
-let power_booster = v(vin) * i(Vsense_booster)
-
-* levels
-meas tran level find v(gen) at=1u
-let low = 0.1 * level
-let half = 0.5 * level
-let high = 0.9 * level
-
-* change to phase 1 at 105 us
-meas tran t_clk_rise when v(clk)=$&half rise=1 td=104u
-meas tran t_ga_off when v(ga)=$&low fall=1 td=105u
-meas tran t_ph1_on when v(ph1)=$&low rise=1 td=105u
-meas tran t_ph1_top when v(ph1)=$&high rise=1 td=105u
-meas tran t_ph2_drop when v(ph2)=$&high fall=1 td=105u
-meas tran t_ph2_off when v(ph2)=$&low fall=1 td=105u
-meas tran t_gb_on when v(gb)=$&low rise=1 td=105u
-
-* change to phase 2 at 110 us
-meas tran t_clk_fall when v(clk)=$&half fall=1 td=109u
-meas tran t_gb_off when v(gb)=$&low fall=1 td=110u
-meas tran t_ph2_on when v(ph2)=$&low rise=1 td=110u
-meas tran t_ph2_top when v(ph2)=$&high rise=1 td=110u
-meas tran t_ph1_drop when v(ph1)=$&high fall=1 td=110u
-meas tran t_ph1_off when v(ph1)=$&low fall=1 td=110u
-meas tran t_ga_on when v(ga)=$&low rise=1 td=110u
-
-* gate levels at the end of their windows
-meas tran ga_end find v(ga) at=105u
-meas tran gb_end find v(gb) at=110u
-meas tran ga_next find v(ga) at=115u
-meas tran ga_prev find v(ga) at=95u
-meas tran ga_low_max max v(ga) from=108u to=110u
-meas tran gb_low_max max v(gb) from=113u to=115u
-let gb_target = 0.9 * gb_end
-let ga_target = 0.9 * ga_next
-meas tran t_gb_done when v(gb)=$&gb_target rise=1 td=105u
-meas tran t_ga_done when v(ga)=$&ga_target rise=1 td=110u
-
-* supply over the period
-meas tran q_back_c integ back from=105u to=115u
-meas tran q_plates integ plate_charge from=105u to=115u
-meas tran q_booster integ booster_charge from=105u to=115u
-meas tran p_clock avg power_clock from=105u to=115u
-meas tran p_booster avg power_booster from=105u to=115u
-meas tran vin_avg avg v(vin) from=105u to=115u
-meas tran vin_min min v(vin) from=105u to=115u
-meas tran doubled_avg avg v(xclock.doubled) from=105u to=115u
-meas tran plates_low min plates_high from=105u to=115u
-
-* figures: times in us, charge in pC, power in nW, dip in mV, levels in VIN
-let margin_ga = (t_ph1_on - t_ga_off) * 1e6
-let margin_gb = (t_gb_on - t_ph2_off) * 1e6
-let margin_gb_off = (t_ph2_on - t_gb_off) * 1e6
-let margin_ga_on = (t_ga_on - t_ph1_off) * 1e6
-let ga_high = ga_end / level
-let gb_high = gb_end / level
-let ga_settling = (ga_end - ga_prev) / level
-let ga_low = ga_low_max / level
-let gb_low = gb_low_max / level
-let ph1_rise = (t_ph1_top - t_ph1_on) * 1e6
-let ph2_rise = (t_ph2_top - t_ph2_on) * 1e6
-let ph1_fall = (t_ph1_off - t_ph1_drop) * 1e6
-let ph2_fall = (t_ph2_off - t_ph2_drop) * 1e6
-let change_to_phase1 = (t_gb_done - t_clk_rise) * 1e6
-let change_to_phase2 = (t_ga_done - t_clk_fall) * 1e6
-let q_back = q_back_c * 1e12
-let clock_power = p_clock * 1e9
-let plate_load_power = q_plates * vin_avg / 10e-6 * 1e9
-let booster_drive_power = q_booster * vin_avg / 10e-6 * 1e9
-let driver_own_power = clock_power - plate_load_power - booster_drive_power
-let booster_power = p_booster * 1e9 + booster_drive_power
-let vin_dip = (vin_avg - vin_min) * 1e3
-let doubled_level = doubled_avg / level
-let plates_overlap = plates_low / level
-meas tran out_end find v(out) at=115u
-echo "out_end = $&out_end"
-echo "margin_ga = $&margin_ga"
-echo "margin_gb = $&margin_gb"
-echo "margin_gb_off = $&margin_gb_off"
-echo "margin_ga_on = $&margin_ga_on"
-echo "ga_high = $&ga_high"
-echo "gb_high = $&gb_high"
-echo "ga_settling = $&ga_settling"
-echo "ga_low = $&ga_low"
-echo "gb_low = $&gb_low"
-echo "ph1_rise = $&ph1_rise"
-echo "ph2_rise = $&ph2_rise"
-echo "ph1_fall = $&ph1_fall"
-echo "ph2_fall = $&ph2_fall"
-echo "change_to_phase1 = $&change_to_phase1"
-echo "change_to_phase2 = $&change_to_phase2"
-echo "q_back = $&q_back"
-echo "clock_power = $&clock_power"
-echo "plate_load_power = $&plate_load_power"
-echo "booster_drive_power = $&booster_drive_power"
-echo "driver_own_power = $&driver_own_power"
-echo "booster_power = $&booster_power"
-echo "vin_dip = $&vin_dip"
-echo "doubled_level = $&doubled_level"
-echo "plates_overlap = $&plates_overlap"
+save v(out) v(gen) v(vin) v(clk) v(ga) v(gb) v(ph1) v(ph2) v(xclock.doubled)
++ i(Vgen) i(Vload_ph1) i(Vload_ph2) i(Vsense_clock) i(Vsense_booster) i(Vsense_bk1) i(Vsense_bk2)
+tran 5n 20.2u 0 50n
 .endc
 
+.include benches/clock_measures.inc
+.include benches/cpu_time.inc
 .end

@@ -181,7 +181,24 @@ def spread(folder, ic_file=Path("benches/settled_typical.ic")):
     return lines + gate_margins(table, level, table["time"][-1] - 2.2 * PERIOD)
 
 
-BENCHES = {"startup": startup, "detector": detector, "idle": idle, "spread": spread, "pce": pce}
+def clock(folder, states_file=Path("benches/clock_states.ic"), corner=None, state=None):
+    """Check that the run started from its own corner's state, with every node of the netlist set."""
+    corner = os.environ.get("SIGNOFF_CORNER") if corner is None else corner
+    state = os.environ.get("SIGNOFF_CLOCK_STATE") if state is None else state
+    names, values = settle.read_states(Path(states_file).read_text())
+    try:
+        index = int(float(state))
+    except (TypeError, ValueError):
+        raise MeasurementError(f"no clock_state for corner {corner}: {state!r}") from None
+    if names.get(index) != corner:
+        raise MeasurementError(f"clock_state {index} is the state of {names.get(index)}, not of corner {corner}")
+    probe = read_wrdata(folder / "nodes.txt")
+    settle.check_ic(values, settle.cell_nodes(settle.circuit_nodes(probe)))
+    return [figure_line("ic_nodes", float(len(values)))]
+
+
+BENCHES = {"startup": startup, "detector": detector, "idle": idle, "spread": spread, "pce": pce,
+           "clock": clock}
 
 
 def main(argv=None):

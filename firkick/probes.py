@@ -53,9 +53,17 @@ def scan(lines):
     circuits = {"": {"nets": set(), "instances": {}}}
     used = []
     scope = ""
+    control = False
     for line in lines:
         fields = line.split()
         keyword = fields[0].lower()
+        # Read a control block's lines for probes alone, since they are commands, not elements.
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+            continue
+        if control:
+            used += [(scope, name) for name in PROBE.findall(line) if "." in name]
+            continue
         if keyword == ".subckt":
             scope = fields[1].lower()
             ports = {name.lower() for name in fields[2:] if "=" not in name}

@@ -146,6 +146,71 @@ def test_garbled_settled_file_fails():
         settle.read_ic("")
 
 
+def clock_state_tables():
+    t = np.array([0.0, 95e-6, 96e-6])
+    first = {"time": t, "out": np.array([0.0, 0.31, 0.32]), "ga": np.array([0.0, 0.55, 0.0]),
+             "xpump.x6.dt": np.zeros(3)}
+    second = {"time": t, "out": np.array([0.0, 0.41, 0.42]), "ga": np.array([0.0, 0.75, 0.0]),
+              "xpump.x6.dt": np.zeros(3)}
+    return [("typical", first), ("fast_hot", second)]
+
+
+def test_clock_states_round_trip_in_corner_order():
+    lines = settle.state_lines(clock_state_tables(), 95e-6)
+    names, values = settle.read_states("\n".join(lines))
+    assert names == {1: "typical", 2: "fast_hot"}
+    assert values["out"] == {1: pytest.approx(0.31), 2: pytest.approx(0.41)}
+    assert values["ga"] == {1: pytest.approx(0.55), 2: pytest.approx(0.75)}
+    assert "xpump.x6.dt" not in values
+
+
+def test_clock_states_with_other_nodes_fail():
+    tables = clock_state_tables()
+    del tables[1][1]["ga"]
+    with pytest.raises(MeasurementError, match="fast_hot"):
+        settle.state_lines(tables, 95e-6)
+
+
+def test_garbled_clock_states_fail():
+    good = "\n".join(settle.state_lines(clock_state_tables(), 95e-6))
+    with pytest.raises(MeasurementError):
+        settle.read_states(good.replace("0.410000", "abc"))
+    with pytest.raises(MeasurementError):
+        settle.read_states(good.replace("* clock_state 2 = fast_hot\n", ""))
+    with pytest.raises(MeasurementError):
+        settle.read_states(".ic v(out)=0.3\n")
+    with pytest.raises(MeasurementError):
+        settle.read_states("")
+
+
+def write_clock_run(tmp_path, nodes):
+    states = tmp_path / "states.ic"
+    states.write_text("\n".join(settle.state_lines(clock_state_tables(), 95e-6)) + "\n")
+    write_table(tmp_path / "nodes.txt", {"time": np.zeros(2), **{node: np.zeros(2) for node in nodes}})
+    return states
+
+
+@pytest.mark.parametrize("corner, state", [("typical", "1"), ("fast_hot", "2")])
+def test_clock_run_from_its_own_corner_state(tmp_path, corner, state):
+    states = write_clock_run(tmp_path, ["out", "ga", "xpump.x6.dt"])
+    lines = post.clock(tmp_path, states, corner=corner, state=state)
+    assert figures(lines) == {"ic_nodes": 2}
+
+
+@pytest.mark.parametrize("corner, state", [("typical", "2"), ("fast_hot", "1"), ("typical", "3"), ("typical", None)])
+def test_clock_run_from_another_corner_state_fails(tmp_path, monkeypatch, corner, state):
+    monkeypatch.delenv("SIGNOFF_CLOCK_STATE", raising=False)
+    states = write_clock_run(tmp_path, ["out", "ga"])
+    with pytest.raises(MeasurementError):
+        post.clock(tmp_path, states, corner=corner, state=state)
+
+
+def test_clock_run_with_an_unset_node_fails(tmp_path):
+    states = write_clock_run(tmp_path, ["out", "ga", "gb"])
+    with pytest.raises(MeasurementError, match="gb"):
+        post.clock(tmp_path, states, corner="typical", state="1")
+
+
 def test_circuit_nodes_drop_currents_and_device_nodes():
     names = ["time", "out", "vgen#branch", "n.xtop.xm1.nsg13_lv_nmos#gp", "xtop.xpump.p1a", "time"]
     assert settle.circuit_nodes(names) == ["out", "xtop.xpump.p1a"]

@@ -62,3 +62,14 @@ def test_name_through_a_missing_instance_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such netlist"):
         probes.check_probes(tmp_path / "run.sp")
+
+
+@pytest.mark.parametrize("net, count", [("qa", 6), ("p2x", None)])
+def test_measure_in_a_control_block_is_read_as_a_probe(tmp_path, net, count):
+    deck = write(tmp_path)
+    deck.write_text(deck.read_text() + f".control\nmeas tran peak max v(xtop.xpump.{net}) from=1u to=2u\n.endc\n")
+    if count is None:
+        with pytest.raises(MeasurementError, match=r"xtop\.xpump\.p2x"):
+            probes.check_probes(deck)
+    else:
+        assert probes.check_probes(deck) == count
