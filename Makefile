@@ -5,7 +5,7 @@ BOOT_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/firkick.toml
 SIM := build/signoff/firkick.sim
 
-.PHONY: all venv layout pictures startup test pytest signoff settle budget crossings startup-mismatch model-params model-sweeps pce-transistor datasheet-table datasheet-plots clean
+.PHONY: all venv layout pictures startup test pytest signoff settle clock-states budget crossings startup-mismatch model-params model-sweeps pce-transistor datasheet-table datasheet-plots clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := firkick_booster firkick_pump
@@ -44,25 +44,19 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-# every configuration. The whole circuit's runs fill the 8 cores until its last row's run,
-# input_switch_refill, is handed out; from then on its cores fall idle one by one, and its
-# faults rerun one long testbench on one core. The other configurations wait for that last
-# run's folder, for the faults folder or for the end, and then run at the lowest priority, so
-# that they take only the cores that the whole circuit leaves idle: the project's own rows
-# (whose 0.40 V start-up is the longest run) on 5 cores, and beside them the skewed corners and
-# the two drawn cells, one after another, on 3.
+# every configuration, all started at once, so that the kernel shares the cores among them:
+# the whole circuit's rows and faults on 8, the project's own rows (whose 0.40 V start-up is
+# the longest run) on 2, and the other configurations, which are short, one after another
+# on 2. The schedule follows from these counts alone, and reads nothing that signoff writes.
 PROJECT := signoff/firkick_project.toml
+SMALL_CONFIGS = $(filter-out $(CONFIG) $(PROJECT) %.limits.toml,$(wildcard signoff/firkick*.toml))
 
 signoff: venv layout
 	mkdir -p build
-	rm -rf build/signoff/firkick
 	signoff run $(CONFIG) > build/signoff_firkick.log 2>&1 & main=$$!; \
-	while kill -0 $$main 2>/dev/null && [ ! -d build/signoff/firkick/spec/input_switch ] \
-	    && [ ! -d build/signoff/firkick/faults ]; do sleep 5; done; \
-	nice -n 19 signoff run -j 5 $(PROJECT) > build/signoff_firkick_project.log 2>&1 & project=$$!; \
-	status=0; for config in signoff/firkick_*.toml; do \
-	    case $$config in *.limits.toml|$(PROJECT)) continue;; esac; \
-	    echo "signoff: $$config"; nice -n 19 signoff run -j 3 $$config || status=1; \
+	signoff run -j 2 $(PROJECT) > build/signoff_firkick_project.log 2>&1 & project=$$!; \
+	status=0; for config in $(SMALL_CONFIGS); do \
+	    echo "signoff: $$config"; signoff run -j 2 $$config || status=1; \
 	done; \
 	echo "signoff: $(PROJECT)"; wait $$project || status=1; cat build/signoff_firkick_project.log; \
 	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
@@ -73,6 +67,22 @@ settle: venv layout
 	signoff sim $(CONFIG) settle --corner typical
 	$(PYTHON) -m firkick.settle $(SIM).settle/spec/settle/typical/settled_run.txt \
 	    --edge 60 --vdd 0.30 --output benches/settled_typical.ic
+
+# the clock testbench's state at each of its corners, 95 us into a start-up
+CLOCK_STATES := $(PROJECT):typical $(PROJECT):slow_cold $(PROJECT):fast_hot \
+    signoff/firkick_skew.toml:sf_cold signoff/firkick_skew.toml:sf_hot \
+    signoff/firkick_skew.toml:fs_cold signoff/firkick_skew.toml:fs_hot
+
+clock-states: venv layout
+	rm -rf build/clock_states
+	for state in $(CLOCK_STATES); do \
+	    config=$${state%:*}; corner=$${state#*:}; \
+	    signoff sim $$config clock_settle --corner $$corner --out build/clock_states/$$corner || exit 1; \
+	done
+	args=; for state in $(CLOCK_STATES); do corner=$${state#*:}; \
+	    args="$$args $$corner=$$(echo build/clock_states/$$corner/spec/clock_settle/*/clock_state.txt)"; \
+	done; \
+	$(PYTHON) -m firkick.settle --edge 9 --output benches/clock_states.ic $$args
 
 # terms of the output equation at the three corners, Vin 0.30 V
 budget: venv layout

@@ -49,4 +49,5 @@ cwb gb 0 30f
 .meas tran ga_low param='ga_low_max/vin'
 .meas tran xa_peak param='xa_max/vin'
 
+.include benches/cpu_time.inc
 .end

@@ -31,4 +31,5 @@ set wr_vecnames
 tran 50n 600u uic
 wrdata idle.txt v(vin) i(vgen) v(out) i(vsupply_clock) i(vsupply_booster) i(vsupply_pump)
 .endc
+.include benches/cpu_time.inc
 .end

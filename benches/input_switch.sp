@@ -31,4 +31,5 @@ xc1 p1 ph1 cap_cmim w=57.7u l=57.7u
 .meas tran refill param='(p1_end-0.8*vin)/(vin_end-0.8*vin)'
 .meas tran c_ga param='-q_gate/ga_end*1e12'
 
+.include benches/cpu_time.inc
 .end

@@ -33,4 +33,5 @@ cload out 0 10p
 .meas tran vout find v(out) at=30u
 .meas tran gain param='vout/vin'
 
+.include benches/cpu_time.inc
 .end

@@ -29,4 +29,5 @@ let drift_mv = 1000 * abs(vout - vout_start)
 echo "drift_mv = $&drift_mv"
 wrdata spread.txt v(vin) v(xtop.ga) v(xtop.gb) v(xtop.ph1) v(xtop.ph2)
 .endc
+.include benches/cpu_time.inc
 .end

@@ -36,4 +36,5 @@ wrdata startup.txt v(out) v(ready) i(vsense_out) i(vsense_substrate)
 + v(xtop.xbooster.xa) v(xtop.xbooster.xb)
 + v(xtop.xpump.wa) v(xtop.xpump.wb) v(xtop.xpump.va) v(xtop.xpump.vb)
 .endc
+.include benches/cpu_time.inc
 .end
