@@ -53,4 +53,5 @@ reset
 tran 0.5u $&tend 0 1u
 wrdata ramp_slow.txt v(out) v(ready)
 .endc
+.include benches/cpu_time.inc
 .end

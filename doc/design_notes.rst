@@ -204,7 +204,49 @@ The crossing of ss with bcs passives slows the detector further
    With the smaller MIM capacitors of the bcs corner at ss and 0 C, the hysteresis reads
    200 mV on the 5 V/ms ramp and 108 mV on the 0.5 V/ms ramp (``make crossings``), and the pump
    alone moves only 1.52 VIN in three periods against the project's bar of 1.6. The whole
-   circuit there still reaches 0.681 V at 1 ms. No fix is made yet, and both cases are listed.
+   circuit there still reaches 0.681 V at 1 ms. The detector's figures there are now rows of
+   ``signoff/firkick_ready_bcs.toml`` in CI, listed as unmet with the attempts of the notes that
+   follow, and the pump-alone case stays listed.
+
+The comparator's current is bounded by its B side
+   At the set the mirror makes the A side carry six times the B side. The B side's gate is at
+   VSS and its source cannot fall below VSS, so the pair carries at most seven times the B
+   side's leakage at VGS = 0, which is 57 pA a square for the 10 um NMOS at ss 0 C and 11 nA a
+   square at ff 70 C. A tail from a reference therefore cannot speed the comparator at the cold
+   corners while B is gated at VSS. The current only grows if both gates move above VSS (A on
+   T2 and B on T1, which keeps the threshold at 3 n VT ln 45 on OUT), and then the headroom
+   runs out, as the next note records.
+
+Record of attempts at a bias for the comparator
+   The review of the drawn core asked for a comparator bias that does not scale by three
+   decades with the corner, and ``signoff/firkick_ready_bcs.toml`` now holds the 30-sample
+   threshold and both hysteresis rows at ss, 0 C with bcs passives. Each attempt is a nominal
+   run of the detector testbench on the schematic at that crossing unless another point is
+   named. The three attempts at ``ready_hysteresis_fast`` start anew here.
+
+   1. The pair's gates on the taps (A on 2/3 OUT, B on OUT / 3) with a tail mirrored from an
+      ideal 0.3, 1 or 3 nA, as a study. The rise fell to 0.444, 0.434 and 0.424 V on the
+      5 V/ms ramp, but the fall dropped to 0.243, 0.234 and 0.214 V, so the hysteresis read
+      201, 199 and 210 mV on the fast ramp and 118, 103 and 93 mV on the slow one.
+   2. The same pair with a self-biased reference powered from OUT: a PMOS mirror of three
+      2 um by 2 um devices, a weak-inversion NMOS pair of ratio 8, a self-cascode load, and a
+      4 um MIM from OUT that kicks the mirror gate at start-up. Its current at OUT = 0.7 V is
+      1.69, 0.77 and 2.77 nA at ss 0 C, tt 27 C and ff 70 C, a factor of 3.6 in place of three
+      decades, but it reaches that current only once OUT is 0.36 to 0.40 V at ss 0 C. The
+      hysteresis read 204 mV on the fast ramp and 118 mV on the slow one (183 and 111 mV with
+      wcs passives), the slow-ramp hysteresis at tt 27 C fell to 4.7 mV, and the supply at
+      ff 70 C reached 21.3 nA against 15 nA. Not kept.
+   3. Attempt 2 without the falling-ramp tail boost. READY never fell below OUT / 2 on the fast
+      ramp, and tt 27 C read 149 mV. Not kept.
+
+   Studies with an ideal 3 nA tail followed: a rebalanced divider with a 2 to 1 mirror gave a
+   rise of 0.39 to 0.41 V at ss 0 C bcs but 148 to 158 mV of hysteresis (106 mV at tt 27 C),
+   10 nA of tail still gave 130 mV with 19.9 nA of supply, and a current comparator with a
+   PMOS source load set at 0.22 V because its tail fell into triode. The cause was the same in
+   each. At ss 0 C the release lies near OUT = 0.30 V, where the PMOS mirror needs about
+   0.25 V of VSG at a nanoampere and leaves the A side under 60 mV, so Y falls slowly and the
+   release on the 5 V/ms ramp lags by 50 to 60 mV however large the tail. No attempt beat the
+   present detector at every point, so it is unchanged, and the rows at ss 0 C stay listed.
 
 Model
 -----
@@ -334,6 +376,29 @@ A 50 ns step stopped the startup runs of two patched copies
    planted efficiency fault (0.738364 V against 0.738361 V at 30 ns). Every run completed, within
    1 mV of the 20 ns runs, so the startup testbench takes 50 ns. The two patched copies
    that stopped are not the product, and neither is a planted fault.
+
+The clock testbench ran 115 us from a discharged output in every run
+   The clock rows read one period early in start-up, from 105 to 115 us, and each of their 37
+   runs in CI (the three corners, 30 mismatch samples at fast_hot, and sf and fs at 0 and
+   70 C) simulated the 10 periods before it too, about 51 s of CPU at typical. The testbench
+   now starts from each corner's own state at CLK rising edge 9 (95 us), which ``make
+   clock-states`` takes from a start-up run at that corner (``benches/clock_settle.sp``) and
+   writes to ``benches/clock_states.ic``, each corner picking its state through its
+   ``clock_state`` parameter. It runs one whole period before the measured one, so that a
+   mismatch sample leaves the nominal state, and takes about 16 s of CPU at typical. The
+   post-processing fails a run whose corner does not own its state, or whose netlist has a
+   net that the state does not set. The crossings, whose corners have no state, run the same
+   measures after the whole start-up (``benches/clock_from_zero.sp``).
+
+   Against the start-up from a discharged output (``signoff sim`` of the clock testbench on
+   revision 6bbdf8e, extracted booster and pump), at the three corners and at sf and fs at 0
+   and 70 C, no margin and no change time moved by more than 0.2 ns, ``ga_high`` moved by less
+   than 0.0001 VIN, ``q_back`` by 0.5 % at most (fs 70 C), and the output at the end by 1 uV.
+   Five mismatch samples at fast_hot moved their margins by 0.09 ns at most, their change
+   times by 0.3 ns, ``ga_high`` by 0.0002 VIN and ``q_back`` by 2 % at most. Their output at
+   the measured period stays at the nominal level, up to 17 mV above their own from the
+   discharged start, because the 50 pF output holds the nominal charge of the state, and this
+   moves no row's figure by more than those amounts.
 
 Tools
 -----
