@@ -44,21 +44,26 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-# every configuration, all started at once, so that the kernel shares the cores among them:
-# the whole circuit's rows and faults on 8, the project's own rows (whose 0.40 V start-up is
-# the longest run) on 2, and the other configurations, which are short, one after another
-# on 2. The schedule follows from these counts alone, and reads nothing that signoff writes.
+# every configuration, all started at once. The whole circuit's rows and faults take the 8
+# cores, and the two drawn cells, whose DRC and LVS must not wait, run beside them one after
+# the other on 1. The clock driver's rows, the skewed corners and the detector's crossing run
+# at the lowest priority on 3, so the kernel gives them only the cores that the whole circuit
+# leaves idle at its end. The schedule follows from these counts and priorities alone, and
+# reads nothing that signoff writes.
 PROJECT := signoff/firkick_project.toml
-SMALL_CONFIGS = $(filter-out $(CONFIG) $(PROJECT) %.limits.toml,$(wildcard signoff/firkick*.toml))
+DRAWN_CONFIGS := $(DRAWN:%=signoff/%.toml)
+IDLE_CONFIGS = $(filter-out $(CONFIG) $(DRAWN_CONFIGS) %.limits.toml,$(wildcard signoff/firkick*.toml))
 
 signoff: venv layout
 	mkdir -p build
 	signoff run $(CONFIG) > build/signoff_firkick.log 2>&1 & main=$$!; \
-	signoff run -j 2 $(PROJECT) > build/signoff_firkick_project.log 2>&1 & project=$$!; \
-	status=0; for config in $(SMALL_CONFIGS); do \
-	    echo "signoff: $$config"; signoff run -j 2 $$config || status=1; \
+	( status=0; for config in $(IDLE_CONFIGS); do \
+	    echo "signoff: $$config"; nice -n 19 signoff run -j 3 $$config || status=1; \
+	  done; exit $$status ) > build/signoff_idle.log 2>&1 & idle=$$!; \
+	status=0; for config in $(DRAWN_CONFIGS); do \
+	    echo "signoff: $$config"; signoff run -j 1 $$config || status=1; \
 	done; \
-	echo "signoff: $(PROJECT)"; wait $$project || status=1; cat build/signoff_firkick_project.log; \
+	wait $$idle || status=1; cat build/signoff_idle.log; \
 	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
 	cat build/signoff_firkick.log; exit $$status
 

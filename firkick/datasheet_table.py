@@ -14,7 +14,7 @@ from pathlib import Path
 
 from firkick.waveform import MeasurementError
 
-CONFIGS = ("firkick", "firkick_project", "firkick_skew", "firkick_booster", "firkick_pump")
+CONFIGS = ("firkick", "firkick_project", "firkick_skew", "firkick_ready_bcs", "firkick_booster", "firkick_pump")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout"}
 HEADER = ("Row", "Limit", "Least", "Typical", "Greatest", "Unit", "Simulated on", "Configuration")
