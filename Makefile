@@ -5,7 +5,7 @@ BOOT_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/firkick.toml
 SIM := build/signoff/firkick.sim
 
-.PHONY: all venv layout pictures startup test pytest signoff settle clock-states budget crossings startup-mismatch model-params model-sweeps pce-transistor datasheet-table datasheet-plots clean
+.PHONY: all venv layout pictures startup test pytest signoff cpu-table settle clock-states budget crossings startup-mismatch model-params model-sweeps pce-transistor datasheet-table datasheet-plots clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := firkick_booster firkick_pump
@@ -66,6 +66,10 @@ signoff: venv layout
 	wait $$idle || status=1; cat build/signoff_idle.log; \
 	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
 	cat build/signoff_firkick.log; exit $$status
+
+# CPU minutes of each testbench in the last sign-off run, from the cpu_seconds of every run
+cpu-table: venv
+	$(PYTHON) -m firkick.cpu_table --runs build/signoff
 
 # settled node voltages for the spread testbench, from a nominal typical run
 settle: venv layout

@@ -158,9 +158,10 @@ prints.
 
 | Configuration | What it signs off |
 |---|---|
-| `signoff/firkick.toml` | every locked row, and the project rows on the start-up and the spread at Vin 0.30 V, on the detector and on the input switch, at typical, slow_cold and fast_hot |
-| `signoff/firkick_project.toml` | project rows whose runs no locked row shares: the start-up at fast_hot's own Vin of 0.40 V, and the clock driver's sequencing at the three corners and with 30 mismatch samples at fast_hot |
+| `signoff/firkick.toml` | every locked row, and the project rows on the start-up (also at fast_hot's own Vin of 0.40 V), the spread, the detector, the input switch and the efficiency from the block runs alone, at typical, slow_cold and fast_hot |
+| `signoff/firkick_project.toml` | the clock driver's sequencing at the three corners and with 30 mismatch samples at fast_hot, each corner with the number of its state in `benches/clock_states.ic` |
 | `signoff/firkick_skew.toml` | the detector and the clock driver at sf and fs, 0 to 70 C |
+| `signoff/firkick_ready_bcs.toml` | the detector at ss, 0 C with bcs passives: the 30-sample rising threshold and the hysteresis on both ramps |
 | `signoff/firkick_pump.toml` | the drawn pump: DRC, LVS, extraction, one row on the pump alone, the layout fault |
 | `signoff/firkick_booster.toml` | the drawn booster: DRC, LVS, extraction, one row on the booster alone |
 
@@ -173,8 +174,10 @@ by `signoff` at each corner that a row names. The post-processing is in `firkick
 | `idle` | the whole circuit settled and unloaded, Vin 0.40 V | `input_power`, `out_drift_mv`, and `power_clock_nw`, `power_booster_nw`, `power_pump_nw` |
 | `detector` | the ready detector alone on a 5 V/ms and a 0.5 V/ms ramp of OUT, with a hold at 0.7 V | `threshold_rise`, `threshold_fall`, `hysteresis_mv` (each also `_slow`), `idd_07`, `idd_12` |
 | `spread` | the whole circuit for 0.2 ms from the settled state in `benches/settled_typical.ic` | `vout`, `drift_mv` |
-| `clock` | the clock driver, booster and pump with the generator, 115 us | the gate margins, `ga_high`, `change_to_phase1`, `change_to_phase2`, `q_back`, and the margins once settled |
-| `model` | block runs with OUT held at five levels, the fit, the real-number model in Icarus, and the whole circuit for 1 ms beside it | `vout_transistor`, `vout_model`, `vout_error`, `pce_best`, `r_best_mohm`, `speedup`, every `param_*` |
+| `clock` | the clock driver, booster and pump with the generator for two periods from the corner's state 95 us into a start-up (`benches/clock_states.ic`), measuring the period from 105 to 115 us | the gate margins, `ga_high`, `change_to_phase1`, `change_to_phase2`, `q_back`, and the driver's and booster's power |
+| `clock_settle`, `clock_from_zero` | the same circuit from a discharged output, to 95 us for `make clock-states`, and to 115 us with the clock testbench's measures for the crossings (outside CI) | the state, and the clock testbench's figures |
+| `model` | block runs with OUT held at five levels, the fit, the real-number model in Icarus, and the whole circuit for 1 ms beside it | `vout_transistor`, `vout_model`, `vout_error` (each also at 0.2 and 0.5 ms), `time_to_055v_transistor`, `time_to_055v_model`, `pce_best`, `r_best_mohm`, `speedup`, every `param_*` |
+| `model_blocks` | the `model` testbench without its 1 ms transistor run, for the efficiency fault | `vout_model`, `pce_best`, `r_best_mohm`, every `param_*` |
 | `pce` | the whole circuit settled into a resistive load for 1.2 ms (outside CI) | `pce_pct`, `p_in_nw`, `p_out_nw`, `vout_v`, `r_load_ohm`, `out_drift_mv` |
 | `settle` | the whole circuit unloaded for 0.6 ms (outside CI) | the settled node voltages, for `make settle` |
 | `pump`, `weak_device`, `odd_switch`, `input_switch` | the pump with near-ideal phases, and the odd and input switches alone | the figures that sized them |
@@ -187,6 +190,8 @@ The longer records run outside CI, each as a make target:
 | Target | What it runs |
 |---|---|
 | `make settle` | regenerates the settled node voltages of the spread testbench (`benches/settled_typical.ic`) after a change to any cell |
+| `make clock-states` | regenerates the clock testbench's state at each of its corners (`benches/clock_states.ic`) after a change to any cell |
+| `make cpu-table` | the CPU minutes of each testbench in the last `make test` run, from the `cpu_seconds` that every run prints (CI runs it too) |
 | `make budget` | the terms of the output equation at the three corners |
 | `make crossings` | each block's shortest testbench and the startup testbench at the crossings of process, supply, temperature and passives |
 | `make startup-mismatch` | 10 mismatch samples of the startup testbench at slow_cold, 0 C |
