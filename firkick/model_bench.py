@@ -10,10 +10,12 @@ import time
 from pathlib import Path
 
 from firkick import model_fit, model_run, probes
-from firkick.waveform import MeasurementError, figure_line, read_wrdata, value_at
+from firkick.waveform import MeasurementError, figure_line, first_rise_through, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 1e-3
+INSTANTS = (0.2e-3, 0.5e-3, STOP)
+LEVEL = 0.55
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^error", re.IGNORECASE | re.MULTILINE)
 
 
@@ -81,12 +83,60 @@ def finish(runs):
     return seconds
 
 
+def model_figures(params_path, vgen, folder):
+    """The model's start-up at each comparison instant, and the seconds that the 1 ms run took."""
+    figures = {}
+    for instant in INSTANTS:
+        started = time.monotonic()
+        result = model_run.startup(params_path, vgen=vgen, r_load=math.inf, t_stop=instant, folder=folder)
+        figures[instant] = result["vout_1ms"]
+        if instant == STOP:
+            seconds = time.monotonic() - started
+            figures["time_to_055v"] = result["time_to_055v"]
+    return figures, seconds
+
+
+def transistor_figures(path):
+    """OUT of the transistor run at each comparison instant, and its time to 0.55 V in ms."""
+    table = read_wrdata(path, ["v(out)"])
+    figures = {instant: value_at(table["time"], table["v(out)"], instant) for instant in INSTANTS}
+    crossing = first_rise_through(table["time"], table["v(out)"], LEVEL)
+    figures["time_to_055v"] = math.inf if crossing is None else crossing * 1e3
+    return figures
+
+
+def comparison_lines(model, transistor):
+    """Model against transistors at each instant, 1 ms under the names of the locked row."""
+    lines = []
+    for instant in INSTANTS:
+        suffix = "" if instant == STOP else f"_{instant * 1e4:02.0f}ms"
+        lines += [figure_line(f"vout_transistor{suffix}", transistor[instant]),
+                  figure_line(f"vout_model{suffix}", model[instant]),
+                  figure_line(f"vout_error{suffix}", abs(model[instant] - transistor[instant]) * 1e3)]
+    return lines + time_lines(model, transistor)
+
+
+def time_lines(model, transistor=None):
+    """Time to 0.55 V of the model and of the transistors, left out where OUT never reaches it."""
+    lines = []
+    for source, figures in (("transistor", transistor), ("model", model)):
+        if figures is None:
+            continue
+        if math.isfinite(figures["time_to_055v"]):
+            lines.append(figure_line(f"time_to_055v_{source}", figures["time_to_055v"]))
+        else:
+            print(f"model: the {source} output never reaches {LEVEL} V", file=sys.stderr)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="fit and run the model without the 1 ms transistor run")
     args = parser.parse_args(argv)
     if not (args.folder and args.header and args.netlist) or math.isnan(args.vdd):
         print("model: run folder, header, netlist and vdd are all needed", file=sys.stderr)
@@ -96,12 +146,12 @@ def main(argv=None):
     runs = []
     try:
         # start the transistor run, then the block runs beside it
-        decks = [transistor_deck(folder, args.header, args.netlist)]
+        decks = [] if args.blocks_only else [transistor_deck(folder, args.header, args.netlist)]
         decks += model_fit.write_decks(folder, args.header, args.netlist)
         count = sum(probes.check_probes(deck) for deck in decks)
         print(f"model: {len(decks)} runs in {folder}, {count} hierarchical probes found in the netlist")
         runs = [(deck, *start(deck)) for deck in decks]
-        transistor, blocks = runs[0], runs[1:]
+        blocks = [run for run in runs if run[0].name != "transistor.sp"]
         finish(blocks)
 
         # fit the parameters while the transistor run goes on
@@ -111,16 +161,13 @@ def main(argv=None):
         print(f"model: {len(params)} parameters fitted, written to {params_path.name}")
 
         # run the model from a discharged output, and search its best load
-        started = time.monotonic()
-        model = model_run.startup(params_path, vgen=args.vdd, r_load=math.inf, t_stop=STOP,
-                                  folder=folder / "model")
-        model_seconds = time.monotonic() - started
+        model, model_seconds = model_figures(params_path, args.vdd, folder / "model")
         best = model_run.best_efficiency(params_path, vgen=args.vdd, folder=folder / "model")
 
         # compare with the transistors
-        seconds = finish([transistor])
-        table = read_wrdata(folder / "transistor.txt", ["v(out)"])
-        vout = value_at(table["time"], table["v(out)"], STOP)
+        if not args.blocks_only:
+            seconds = finish([run for run in runs if run[0].name == "transistor.sp"])
+            transistor = transistor_figures(folder / "transistor.txt")
     except (MeasurementError, model_run.ModelError) as error:
         for _, process, _ in runs:
             if process.poll() is None:
@@ -128,14 +175,14 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    lines = [
-        figure_line("vout_transistor", vout),
-        figure_line("vout_model", model["vout_1ms"]),
-        figure_line("vout_error", abs(model["vout_1ms"] - vout) * 1e3),
-        figure_line("pce_best", best["pce_best"]),
-        figure_line("r_best_mohm", best["r_best"] / 1e6),
-        figure_line("speedup", seconds["transistor.sp"] / model_seconds),
-    ]
+    if args.blocks_only:
+        lines = [figure_line("vout_model", model[STOP]), *time_lines(model)]
+    else:
+        lines = comparison_lines(model, transistor)
+    lines += [figure_line("pce_best", best["pce_best"]),
+              figure_line("r_best_mohm", best["r_best"] / 1e6)]
+    if not args.blocks_only:
+        lines.append(figure_line("speedup", seconds["transistor.sp"] / model_seconds))
     lines += [figure_line(f"param_{name}", value) for name, value in params.items()]
     print("\n".join(lines))
     return 0

@@ -7,13 +7,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from firkick.waveform import (MeasurementError, crossing_after, read_wrdata, ready_threshold_fall,
                               ready_threshold_rise, reverse_charge, value_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "spice" / "firkick.spice"
-BODIES = ("model_blocks.sp", "model_cap.sp", "model_hold.sp", "model_detector.sp")
+BODIES = ("model_blocks.sp", "model_cap.sp", "model_hold.sp", "model_detector.sp", "model_odd.sp")
 
 NODES = ("p1a", "p2a", "p1b", "p2b")
 PLATE = {"p1a": 1, "p2a": 2, "p1b": 2, "p2b": 1}
@@ -25,6 +26,7 @@ BLOCK_COLUMNS = (
 CAP_COLUMNS = ("v(top)", "i(vramp)")
 HOLD_COLUMNS = ("v(ph1)", *(f"v(xpump.{node})" for node in NODES))
 DETECTOR_COLUMNS = ("v(out)", "v(ready)", "i(vout)")
+ODD_COLUMNS = ("v(xpump.p1a)", "v(xpump.p2a)")
 
 # Every parameter of doc/model.rst, in SI units, with the range outside which the fit is refused.
 # The ranges refuse a figure read with the wrong sign or unit. The supply charges are direct
@@ -40,8 +42,10 @@ RANGES = {
     "tau_in": (1e-10, 1e-4),
     "vd_odd": (-0.05, 0.3),
     "tau_odd": (1e-10, 1e-4),
+    "v_slope_odd": (0.005, 0.1),
     "vd_out": (-0.05, 0.3),
     "tau_out": (1e-10, 1e-4),
+    "vg_out": (0.0, 0.3),
     "q_back0": (-1e-12, 1e-12),
     "q_back1": (-1e-12, 1e-12),
     "g_leak1": (-1e-7, 1e-7),
@@ -257,6 +261,102 @@ def transfer_fit(start, end, t_window):
     return intercept / (1 - slope), t_window / math.log(1 / slope)
 
 
+def odd_difference(start, elapsed, drop, tau, slope):
+    """Difference across the odd switch after it has conducted for a time.
+
+    Above the knee at drop + slope the switch is its resistor, and the difference settles
+    towards drop with the time constant tau. Below the knee the current falls by e for every
+    slope volts, as in a transistor below threshold, less the little that makes it zero at no
+    difference, and scaled to the resistor's current at the knee. A slope of zero leaves the
+    plain RC transfer, and a difference that is not positive does not move.
+    """
+    start, elapsed = np.broadcast_arrays(np.asarray(start, dtype=float), np.asarray(elapsed, dtype=float))
+    linear = drop + (start - drop) * np.exp(-elapsed / tau)
+    knee = drop + slope
+    if slope <= 0 or knee <= 0:
+        return np.where(start > max(drop, 0.0), linear, start)
+    above = start > knee
+    to_knee = np.where(above, tau * np.log(np.maximum(start - drop, slope) / slope), 0.0)
+    left = np.maximum(elapsed - to_knee, 0.0)
+
+    # Below the knee u = exp((knee - difference) / slope) relaxes towards 1 / floor.
+    floor = math.exp(-knee / slope)
+    entry = np.exp((knee - np.clip(start, 0.0, knee)) / slope)
+    u = 1 / floor + (entry - 1 / floor) * np.exp(-floor * left / (tau * (1 - floor)))
+    tail = knee - slope * np.log(u)
+    result = np.where(above & (elapsed < to_knee), linear, tail)
+    return np.where(start > 0, result, start)
+
+
+def odd_transfer_fit(start, end, t_window, slope):
+    """Drop and time constant of the odd switch from its start and end differences, with its
+    subthreshold slope known.
+
+    The straight-line fit of transfer_fit gives the first guess. Each point is weighted by the
+    inverse of the charge it moved, as there.
+    """
+    start, end = np.asarray(start, dtype=float), np.asarray(end, dtype=float)
+    drop, tau = transfer_fit(start, end, t_window)
+    weights = 1 / np.sqrt(start - end)
+
+    def residuals(x):
+        return (odd_difference(start, t_window, x[0], math.exp(x[1]), slope) - end) * weights
+
+    result = least_squares(residuals, [drop - slope, math.log(tau)], x_scale=[0.01, 0.1])
+    if not result.success:
+        raise MeasurementError(f"odd switch fit did not converge: {result.message}")
+    return float(result.x[0]), float(math.exp(result.x[1]))
+
+
+def odd_slope_fit(table, after):
+    """Subthreshold slope of the odd switch from its free discharge, after a given instant.
+
+    Below the knee the rate of fall of the difference goes as exp(difference / slope) - 1,
+    so the fit starts from the slope of ln(rate) against the difference and then takes the
+    -1 into account.
+    """
+    t = table["time"]
+    difference = table["v(xpump.p1a)"] - table["v(xpump.p2a)"]
+    rate = -np.gradient(difference, t)
+    tail = (t >= after) & (rate > 0) & (difference > 0)
+    if np.count_nonzero(tail) < 10:
+        raise MeasurementError("odd switch run: too few falling samples in its tail")
+    if np.ptp(difference[tail]) < 0.01:
+        raise MeasurementError("odd switch run: the difference moves less than 10 mV in its tail")
+    difference, rate = difference[tail], np.log(rate[tail])
+    gain, offset = weighted_line(difference, rate, np.ones(difference.size))
+    if gain <= 0:
+        raise MeasurementError("odd switch run: the discharge does not slow as the difference falls")
+
+    def residuals(x):
+        return x[0] + np.log(np.expm1(difference / x[1])) - rate
+
+    result = least_squares(residuals, [offset, 1 / gain], bounds=([-np.inf, 1e-4], [np.inf, 1.0]))
+    if not result.success:
+        raise MeasurementError(f"odd switch run: slope fit did not converge: {result.message}")
+    return float(result.x[1])
+
+
+def output_time_constant(t, x, begin, end):
+    """Time constant of the output transfer's tail, from the start of the window to 1/e of it.
+
+    The bulk of the charge moves within the change, at the pace of the plate edge that lowers
+    the switch's gate, so only the tail after the change shows the switch's own RC.
+    """
+    inside = np.nonzero((t >= begin) & (t <= end))[0]
+    times = t[inside]
+    gap = x[inside] - value_at(t, x, end)
+    if gap[0] < 1e-4:
+        raise MeasurementError(f"no output transfer left after {begin:g} s to read a time constant on")
+    below = np.nonzero(gap <= gap[0] / math.e)[0]
+    if below.size == 0:
+        raise MeasurementError(f"output transfer after {begin:g} s does not settle")
+    index = int(below[0])
+    before, after = gap[index - 1] - gap[0] / math.e, gap[index] - gap[0] / math.e
+    share = before / (before - after) if before != after else 0.0
+    return float(times[index - 1] + share * (times[index] - times[index - 1]) - times[0])
+
+
 def drop_fit(start, end, t_window, tau):
     """Drop of a transfer whose time constant is known, from its start and end differences."""
     start, end = np.asarray(start, dtype=float), np.asarray(end, dtype=float)
@@ -435,6 +535,25 @@ def stage_two_coupling(levels, c_pump, ratio1, leak_factor):
     return float(np.mean(ratios))
 
 
+GATE_BOUND = 0.02  # V, least rise of the emptied stage-2 node over OUT for the gate to set its end
+
+
+def gate_drive(figures):
+    """Source-gate voltage at which the output switch stops, at a held level too low for OUT to stop it.
+
+    The gate of each output switch is the other branch's stage-2 node, which rises through
+    the phase as its odd transfer fills it. Both are read at the end of each phase.
+    """
+    drives = []
+    for emptied, gate, label in (("p2b", "p2a", "middle"), ("p2a", "p2b", "stop")):
+        above = figures[f"{emptied}_{label}"] - figures["out"]
+        if above < GATE_BOUND:
+            raise MeasurementError(f"block run: at {figures['out']:.3f} V the output transfer ends "
+                                   f"{above * 1e3:.1f} mV above OUT, so its gate does not stop it")
+        drives.append(figures[f"{emptied}_{label}"] - figures[f"{gate}_{label}"])
+    return float(np.mean(drives))
+
+
 def analyse(folder):
     """Parameters and the figures of each held level of the block run."""
     folder = Path(folder)
@@ -442,11 +561,16 @@ def analyse(folder):
     capacitor = read_wrdata(folder / "model_cap.txt", CAP_COLUMNS)
     hold = read_wrdata(folder / "model_hold.txt", HOLD_COLUMNS)
     detector = read_wrdata(folder / "model_detector.txt", DETECTOR_COLUMNS)
+    odd = read_wrdata(folder / "model_odd.txt", ODD_COLUMNS)
     params = {"c_pump": capacitor_fit(capacitor)}
     c_pump = params["c_pump"]
 
-    # read the held levels
-    periods = held_periods(blocks)
+    # read the held levels, the lowest apart
+    gate_period, *periods = held_periods(blocks)
+    if len(periods) < 3:
+        raise MeasurementError(f"block run: {len(periods)} held OUT levels above the lowest, at least 3 are needed")
+    gate_level = period_figures(blocks, gate_period)
+    params["vg_out"] = gate_drive(gate_level)
     levels = [period_figures(blocks, period) for period in periods]
     for figures in levels:
         moved = max(abs(figures[f"{node}_stop"] - figures[f"{node}_start"]) for node in NODES)
@@ -494,14 +618,15 @@ def analyse(folder):
     t = blocks["time"]
     refill_times, output_times = [], []
     for period, figures in zip(periods, levels):
-        for begin, end, _, other, _, _ in phases(figures):
+        for (begin, end, _, other, _, _), change in zip(phases(figures), ("change1", "change2")):
             begin, end = getattr(period, begin), getattr(period, end)
             refill_times.append(settling_time(t, blocks[f"v(xpump.p1{other})"], begin, end, falling=False))
-            output_times.append(settling_time(t, blocks[f"v(xpump.p2{other})"], begin, end, falling=True))
+            output_times.append(output_time_constant(t, blocks[f"v(xpump.p2{other})"], begin + figures[change], end))
     window = params["t_window"]
     params["tau_in"] = float(np.mean(refill_times))
     params["vd_in"] = drop_fit(*zip(*points["refill"]), window, params["tau_in"])
-    params["vd_odd"], params["tau_odd"] = transfer_fit(*zip(*points["odd"]), window)
+    params["v_slope_odd"] = odd_slope_fit(odd, half_period)
+    params["vd_odd"], params["tau_odd"] = odd_transfer_fit(*zip(*points["odd"]), window, params["v_slope_odd"])
     params["tau_out"] = float(np.mean(output_times))
     params["vd_out"] = drop_fit(*zip(*points["output"]), window, params["tau_out"])
 
@@ -553,7 +678,6 @@ def steady_current(params, out_level, vgen, r_gen=1e3, clock_period=10e-6, most_
     leak = {"p1": p["g_leak1"], "p2": p["g_leak2"]}
     series = capacitance["p1"] * capacitance["p2"] / (capacitance["p1"] + capacitance["p2"])
     settle_in = 1 - math.exp(-p["t_window"] / p["tau_in"])
-    settle_odd = 1 - math.exp(-p["t_window"] / p["tau_odd"])
     settle_out = 1 - math.exp(-p["t_window"] / p["tau_out"])
     back = max(0.0, p["q_back0"] + p["q_back1"] * out_level)
     load = p["i_leak_out"] * math.exp((out_level - LOAD_REFERENCE) / p["v_leak_slope"]) * phase
@@ -571,12 +695,14 @@ def steady_current(params, out_level, vgen, r_gen=1e3, clock_period=10e-6, most_
         refilled = target + (nodes[f"p1{other}"] - target) * (1 - settle_in)
         q_refill = capacitance["p1"] * (refilled - nodes[f"p1{other}"])
         nodes[f"p1{other}"] = refilled
-        difference = nodes[f"p1{odd}"] + ratio["p1"] * swing - nodes[f"p2{odd}"] - p["vd_odd"]
-        q_odd = max(0.0, difference) * series * settle_odd
+        difference = nodes[f"p1{odd}"] + ratio["p1"] * swing - nodes[f"p2{odd}"]
+        left = float(odd_difference(difference, p["t_window"], p["vd_odd"], p["tau_odd"], p["v_slope_odd"]))
+        q_odd = (difference - left) * series
         nodes[f"p1{odd}"] -= q_odd / capacitance["p1"]
         nodes[f"p2{odd}"] += q_odd / capacitance["p2"]
-        difference = nodes[f"p2{other}"] + ratio["p2"] * swing - out_level - p["vd_out"]
-        q_out = max(0.0, difference) * capacitance["p2"] * settle_out
+        emptied = nodes[f"p2{other}"] + ratio["p2"] * swing
+        q_out = max(0.0, min(emptied - out_level - p["vd_out"], emptied - nodes[f"p2{odd}"] - p["vg_out"]))
+        q_out *= capacitance["p2"] * settle_out
         nodes[f"p2{other}"] -= q_out / capacitance["p2"]
 
         # apply the leakage

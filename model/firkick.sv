@@ -15,7 +15,7 @@ module firkick (
 
   // fitted at each corner, written by the testbench before the first edge
   real c_pump, beta1, beta2, swing_ratio, t_window;
-  real vd_in, tau_in, vd_odd, tau_odd, vd_out, tau_out;
+  real vd_in, tau_in, vd_odd, tau_odd, v_slope_odd, vd_out, tau_out, vg_out;
   real q_back0, q_back1, g_leak1, g_leak2;
   real i_leak_out, v_leak_slope;
   real c_plate, c_driver, c_booster;
@@ -51,6 +51,31 @@ module firkick (
     return x > 0.0 ? x : 0.0;
   endfunction
 
+  // Difference left across the odd switch after it conducts for a time from a start
+  // difference: its resistor above the knee at vd_odd + v_slope_odd, and below it a current
+  // that falls by e for every v_slope_odd and is zero at no difference.
+  function automatic real odd_difference(input real start, input real elapsed);
+    real linear, knee, to_knee, entry, floor, u;
+    linear = vd_odd + (start - vd_odd) * $exp(-elapsed / tau_odd);
+    knee = vd_odd + v_slope_odd;
+    if (v_slope_odd <= 0.0 || knee <= 0.0)
+      return (start > vd_odd && start > 0.0) ? linear : start;
+    if (start <= 0.0)
+      return start;
+    to_knee = 0.0;
+    if (start > knee) begin
+      to_knee = tau_odd * $ln((start - vd_odd) / v_slope_odd);
+      if (elapsed < to_knee)
+        return linear;
+    end
+
+    // Below the knee u = exp((knee - difference) / v_slope_odd) relaxes towards 1 / floor.
+    floor = $exp(-knee / v_slope_odd);
+    entry = $exp((knee - (start < knee ? start : knee)) / v_slope_odd);
+    u = 1.0 / floor + (entry - 1.0 / floor) * $exp(-floor * (elapsed - to_knee) / (tau_odd * (1.0 - floor)));
+    return knee - v_slope_odd * $ln(u);
+  endfunction
+
   // Restart at the last edge, so the averages always cover whole phases.
   task restart_averages();
     energy_in = 0.0;
@@ -83,14 +108,18 @@ module firkick (
     q_refill = c1 * (refilled - refilled_start);
 
     // odd
-    q = positive(odd_from + a1 * s - odd_to - vd_odd) * c1 * c2 / (c1 + c2)
-        * (1.0 - $exp(-t_window / tau_odd));
+    q = (odd_from + a1 * s - odd_to) - odd_difference(odd_from + a1 * s - odd_to, t_window);
+    q = q * c1 * c2 / (c1 + c2);
     odd_from = odd_from - q / c1;
     odd_to = odd_to + q / c2;
 
     // output
-    q = positive(emptied + a2 * s - out - vd_out) * c2 * c_out / (c2 + c_out)
-        * (1.0 - $exp(-t_window / tau_out));
+    // The switch's gate is odd_to, so the transfer also stops once the emptied node is
+    // within vg_out of it, which is what holds the output back at low OUT.
+    q = positive(emptied + a2 * s - out - vd_out) * c2 * c_out / (c2 + c_out);
+    if (c2 * (emptied + a2 * s - odd_to - vg_out) < q)
+      q = positive(c2 * (emptied + a2 * s - odd_to - vg_out));
+    q = q * (1.0 - $exp(-t_window / tau_out));
     emptied = emptied - q / c2;
     out = out + q / c_out;
 

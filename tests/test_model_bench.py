@@ -1,5 +1,6 @@
 """Decks of the model testbench."""
 
+import math
 import subprocess
 import time
 from pathlib import Path
@@ -70,3 +71,39 @@ def test_finish_fails_on_a_failed_run(tmp_path, code, log):
             started_run(tmp_path, "bad", code, log)]
     with pytest.raises(MeasurementError):
         model_bench.finish(runs)
+
+
+def test_comparison_names_and_errors():
+    model = {0.2e-3: 0.61, 0.5e-3: 0.75, 1e-3: 0.76, "time_to_055v": 0.16}
+    transistor = {0.2e-3: 0.56, 0.5e-3: 0.74, 1e-3: 0.78, "time_to_055v": 0.19}
+    lines = dict(line.split(" = ") for line in model_bench.comparison_lines(model, transistor))
+    assert float(lines["vout_error_02ms"]) == pytest.approx(50.0)
+    assert float(lines["vout_error_05ms"]) == pytest.approx(10.0)
+    assert float(lines["vout_error"]) == pytest.approx(20.0)
+    assert float(lines["vout_transistor"]) == 0.78 and float(lines["vout_model"]) == 0.76
+    assert float(lines["time_to_055v_transistor"]) == 0.19 and float(lines["time_to_055v_model"]) == 0.16
+
+
+def test_a_start_that_never_reaches_the_level_prints_no_time(capsys):
+    model = {0.2e-3: 0.3, 0.5e-3: 0.4, 1e-3: 0.5, "time_to_055v": math.inf}
+    assert model_bench.time_lines(model) == []
+    assert "never reaches" in capsys.readouterr().err
+
+
+def test_blocks_only_runs_no_transistor_deck(tmp_path, monkeypatch):
+    started = []
+
+    def refuse(deck):
+        started.append(deck.name)
+        raise MeasurementError("stop after the decks are written")
+
+    monkeypatch.setattr(model_bench, "start", refuse)
+    monkeypatch.setattr(model_bench.probes, "check_probes", lambda deck: 0)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=0.3\n")
+    netlist.write_text("* cells\n")
+    code = model_bench.main(["--folder", str(tmp_path / "run"), "--header", str(header),
+                             "--netlist", str(netlist), "--vdd", "0.3", "--blocks-only"])
+    assert code == 1
+    assert not (tmp_path / "run" / "transistor.sp").exists()
+    assert started == ["model_blocks.sp"]

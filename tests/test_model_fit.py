@@ -17,7 +17,8 @@ HALF = 5e-6
 GATE = 2 * VIN
 TRUE = {
     "c_pump": 5e-12, "ratio1": 0.97, "ratio2": 0.93,
-    "vd_in": 0.004, "tau_in": 50e-9, "vd_odd": 0.1, "tau_odd": 1.8e-6, "vd_out": 0.002, "tau_out": 20e-9,
+    "vd_in": 0.004, "tau_in": 50e-9, "vd_odd": 0.1, "tau_odd": 1.8e-6, "v_slope_odd": 0.025,
+    "vd_out": 0.002, "tau_out": 20e-9, "vg_out": 0.09,
     "c_plate": 0.2e-12, "c_driver": 3e-12, "c_booster": 1.5e-12, "g_leak1": 2e-11, "g_leak2": 1e-11,
     "i_leak_out": 0.5e-9, "v_leak_slope": 0.8, "v_ready_rise": 0.4, "v_ready_fall": 0.32,
 }
@@ -29,6 +30,7 @@ PLATE_DOWN = (100e-9, 120e-9)
 GATE_UP = (140e-9, 240e-9)
 WINDOW_START = 230e-9  # the rising gate at 90 %, where the fit starts the window
 LEVELS = (0.50, 0.58, 0.66)
+GATE_LEVEL = 0.15
 
 
 def ramp(t, begin, end, low, high):
@@ -63,15 +65,25 @@ def phase_times(start):
     return times[order], times[order] + nudge[order]
 
 
+def odd_rate(difference):
+    """Rate of fall of the odd switch's difference in the synthetic pump."""
+    drop, tau, slope = TRUE["vd_odd"], TRUE["tau_odd"], TRUE["v_slope_odd"]
+    knee = drop + slope
+    floor = math.exp(-knee / slope)
+    below = (np.exp((np.minimum(difference, knee) - knee) / slope) - floor) / (1 - floor)
+    return np.where(difference >= knee, (difference - drop) / tau, slope / tau * below)
+
+
 def synthetic_blocks():
-    """A block run whose pump follows the phase equations exactly, OUT held at three levels."""
+    """A block run whose pump follows the phase equations exactly, OUT held at three levels and
+    then at a low one, where the gate of the output switch stops its transfer."""
     c_pump, ratio1, ratio2 = TRUE["c_pump"], TRUE["ratio1"], TRUE["ratio2"]
     c1, c2 = c_pump / ratio1, c_pump / ratio2
     series = c1 * c2 / (c1 + c2)
     swing = VIN
 
     # hold five periods at the first level, then three at each
-    schedule = [LEVELS[0]] * 10 + [LEVELS[1]] * 6 + [LEVELS[2]] * 6
+    schedule = [LEVELS[0]] * 10 + [LEVELS[1]] * 6 + [LEVELS[2]] * 6 + [GATE_LEVEL] * 6
     state = {"p1a": VIN, "p2a": LEVELS[0] + ratio2 * swing, "p1b": VIN + ratio1 * swing, "p2b": LEVELS[0]}
     columns = {name: [] for name in ("time", *model_fit.BLOCK_COLUMNS)}
 
@@ -126,9 +138,11 @@ def synthetic_blocks():
         after, moving = t >= begin, at >= begin
         p1, p2 = f"p1{odd}", f"p2{odd}"
         difference = lifted[p1] - lifted[p2]
-        target = min(difference, TRUE["vd_odd"])
-        value = decay(t, begin, difference, target, TRUE["tau_odd"])[0]
-        slope = decay(at, begin, difference, target, TRUE["tau_odd"])[1]
+        odd_args = (TRUE["vd_odd"], TRUE["tau_odd"], TRUE["v_slope_odd"])
+        value = np.where(after, model_fit.odd_difference(difference, np.maximum(t - begin, 0), *odd_args),
+                         difference)
+        crossing = model_fit.odd_difference(difference, np.maximum(at - begin, 0), *odd_args)
+        slope = np.where(moving, -odd_rate(crossing), 0.0)
         moved = series * (difference - value)
         levels[p1] = np.where(after, lifted[p1] - moved / c1, levels[p1])
         levels[p2] = np.where(after, lifted[p2] + moved / c2, levels[p2])
@@ -139,7 +153,8 @@ def synthetic_blocks():
         levels[refill] = np.where(after, decay(t, begin, lifted[refill], target, TRUE["tau_in"])[0], levels[refill])
         slopes[refill] = np.where(moving, decay(at, begin, lifted[refill], target, TRUE["tau_in"])[1], slopes[refill])
         output = f"p2{other}"
-        target = min(lifted[output], out + TRUE["vd_out"])
+        gate = lifted[p2] + moved[-1] / c2
+        target = min(lifted[output], max(out + TRUE["vd_out"], gate + TRUE["vg_out"]))
         levels[output] = np.where(after, decay(t, begin, lifted[output], target, TRUE["tau_out"])[0], levels[output])
         slopes[output] = np.where(moving, decay(at, begin, lifted[output], target, TRUE["tau_out"])[1], slopes[output])
 
@@ -213,6 +228,13 @@ def synthetic_hold():
     return table
 
 
+def synthetic_odd():
+    """Free discharge of the odd switch from 0.24 V, P2A held."""
+    t = np.linspace(0, 30e-6, 1501)
+    difference = model_fit.odd_difference(0.24, t, TRUE["vd_odd"], TRUE["tau_odd"], TRUE["v_slope_odd"])
+    return {"time": t, "v(xpump.p1a)": 0.6 + difference, "v(xpump.p2a)": np.full_like(t, 0.6)}
+
+
 def synthetic_capacitor():
     t = np.linspace(0, 1e-6, 101)
     return {"time": t, "v(top)": t / 1e-6, "i(vramp)": np.full_like(t, -TRUE["c_pump"] / 1e-6)}
@@ -232,6 +254,7 @@ def synthetic_folder(tmp_path_factory):
     write_table(folder / "model_cap.txt", synthetic_capacitor())
     write_table(folder / "model_hold.txt", synthetic_hold())
     write_table(folder / "model_detector.txt", synthetic_detector())
+    write_table(folder / "model_odd.txt", synthetic_odd())
     return folder
 
 
@@ -259,6 +282,60 @@ def test_odd_switch_drop_and_time_constant(fitted):
     params, _ = fitted
     assert params["vd_odd"] == pytest.approx(TRUE["vd_odd"], rel=0.02)
     assert params["tau_odd"] == pytest.approx(TRUE["tau_odd"], rel=0.02)
+    assert params["v_slope_odd"] == pytest.approx(TRUE["v_slope_odd"], rel=0.02)
+
+
+@pytest.mark.parametrize("start, slope", [(0.4, 0.025), (0.2, 0.025), (0.11, 0.025), (0.05, 0.025),
+                                          (0.01, 0.025), (0.3, 0.0), (0.08, 0.0)])
+def test_odd_difference_follows_its_current(start, slope):
+    # Integrate the switch current in small explicit steps and compare with the closed form.
+    drop, tau = 0.1, 1.5e-6
+    knee = drop + slope
+    step = 1e-10
+    difference = start
+    for _ in range(int(4.5e-6 / step)):
+        if difference > knee:
+            rate = (difference - drop) / tau
+        elif slope > 0:
+            floor = math.exp(-knee / slope)
+            rate = slope / tau * (math.exp((difference - knee) / slope) - floor) / (1 - floor)
+        else:
+            rate = 0.0
+        difference -= rate * step
+    closed = float(model_fit.odd_difference(start, 4.5e-6, drop, tau, slope))
+    assert closed == pytest.approx(difference, abs=2e-5)
+
+
+def test_odd_difference_keeps_a_negative_start():
+    assert float(model_fit.odd_difference(-0.05, 4.5e-6, 0.1, 1.5e-6, 0.025)) == -0.05
+
+
+def test_odd_transfer_fit_known_answer():
+    start = np.array([0.18, 0.24, 0.3, 0.36, 0.42])
+    end = model_fit.odd_difference(start, 4.6e-6, 0.107, 1.44e-6, 0.026)
+    drop, tau = model_fit.odd_transfer_fit(start, end, 4.6e-6, 0.026)
+    assert drop == pytest.approx(0.107, abs=1e-4)
+    assert tau == pytest.approx(1.44e-6, rel=1e-3)
+
+
+def test_odd_slope_fit_refuses_a_rising_difference():
+    table = synthetic_odd()
+    table["v(xpump.p1a)"] = table["v(xpump.p1a)"][::-1]
+    with pytest.raises(MeasurementError, match="odd switch run"):
+        model_fit.odd_slope_fit(table, 5e-6)
+
+
+def test_output_gate_drive(fitted):
+    params, _ = fitted
+    assert params["vg_out"] == pytest.approx(TRUE["vg_out"], abs=1e-3)
+
+
+def test_gate_drive_refuses_a_level_that_out_stops():
+    figures = {"out": 0.5, "p2a_middle": 0.2, "p2b_middle": 0.505, "p2a_stop": 0.51, "p2b_stop": 0.2}
+    with pytest.raises(MeasurementError, match="does not stop it"):
+        model_fit.gate_drive(figures)
+    figures = dict(figures, out=0.3)
+    assert model_fit.gate_drive(figures) == pytest.approx(0.3075)
 
 
 def test_input_and_output_switches(fitted):
@@ -314,18 +391,40 @@ def test_parameter_file_round_trip(fitted, tmp_path):
         assert again[name] == pytest.approx(params[name], rel=1e-5, abs=1e-30)
 
 
-def test_missing_run_file(synthetic_folder, tmp_path):
-    for name in ("model_blocks.txt", "model_cap.txt", "model_hold.txt"):
-        shutil.copy(synthetic_folder / name, tmp_path / name)
-    with pytest.raises(MeasurementError, match="model_detector.txt"):
+@pytest.mark.parametrize("missing", ["model_detector.txt", "model_odd.txt"])
+def test_missing_run_file(synthetic_folder, tmp_path, missing):
+    for name in ("model_blocks.txt", "model_cap.txt", "model_hold.txt", "model_detector.txt", "model_odd.txt"):
+        if name != missing:
+            shutil.copy(synthetic_folder / name, tmp_path / name)
+    with pytest.raises(MeasurementError, match=missing):
         model_fit.fit(tmp_path)
 
 
 def test_garbled_run_file(synthetic_folder, tmp_path):
-    for name in ("model_blocks.txt", "model_hold.txt", "model_detector.txt"):
+    for name in ("model_blocks.txt", "model_hold.txt", "model_detector.txt", "model_odd.txt"):
         shutil.copy(synthetic_folder / name, tmp_path / name)
     shutil.copy(CASES / "model_cap_garbled.txt", tmp_path / "model_cap.txt")
     with pytest.raises(MeasurementError, match="model_cap.txt"):
+        model_fit.fit(tmp_path)
+
+
+def test_odd_run_without_p2a_fails(synthetic_folder, tmp_path):
+    for name in ("model_blocks.txt", "model_cap.txt", "model_hold.txt", "model_detector.txt"):
+        shutil.copy(synthetic_folder / name, tmp_path / name)
+    table = synthetic_odd()
+    del table["v(xpump.p2a)"]
+    write_table(tmp_path / "model_odd.txt", table)
+    with pytest.raises(MeasurementError, match="model_odd.txt: no column 'v\\(xpump.p2a\\)'"):
+        model_fit.fit(tmp_path)
+
+
+def test_block_run_without_its_low_level_fails(synthetic_folder, tmp_path):
+    for name in ("model_cap.txt", "model_hold.txt", "model_detector.txt", "model_odd.txt"):
+        shutil.copy(synthetic_folder / name, tmp_path / name)
+    table = synthetic_blocks()
+    kept = table["time"] < HALF * 23
+    write_table(tmp_path / "model_blocks.txt", {name: column[kept] for name, column in table.items()})
+    with pytest.raises(MeasurementError, match="2 held OUT levels above the lowest"):
         model_fit.fit(tmp_path)
 
 

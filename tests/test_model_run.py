@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from firkick import model_run
+from firkick import model_fit, model_run
 from firkick.model_run import ModelError
 
 CASE = Path(__file__).parent / "cases" / "model_params.txt"
@@ -96,7 +96,7 @@ def test_unloaded_with_drops_and_strays(build, tmp_path):
 
 
 @pytest.mark.parametrize("original, mutant", [
-    ("odd_to - vd_odd)", "odd_to + vd_odd)"),
+    ("linear = vd_odd + (start - vd_odd)", "linear = -vd_odd + (start + vd_odd)"),
     ("vin_terminal / 2.0)", "vin_terminal)"),
     ("a1 = 1.0 / (1.0 + beta1);", "a1 = 1.0 - beta1;"),
 ])
@@ -110,6 +110,38 @@ def test_unloaded_check_catches_a_slip(tmp_path, original, mutant):
     model_run.compile_model(build, (slipped, model_run.SOURCES[1]))
     params = write_params(tmp_path, "unloaded", {"i_leak_out": 0})
     assert not all(unloaded_errors(params, build))
+
+
+def test_odd_tail_lifts_the_unloaded_output(build, tmp_path):
+    # Below its knee the odd switch still conducts, so with no load its difference falls
+    # towards zero, and the output towards the answer without the odd drop.
+    overrides = {"i_leak_out": 0}
+    plain = model_run.startup(write_params(tmp_path, "plain", overrides), 0.30, math.inf, SETTLED,
+                              folder=build)["vout_1ms"]
+    tail = model_run.startup(write_params(tmp_path, "tail", {**overrides, "v_slope_odd": 0.025}), 0.30,
+                             math.inf, SETTLED, folder=build)["vout_1ms"]
+    with_drop, _, _ = settled_by_hand(read_case() | overrides, 0.30)
+    without_drop, _, _ = settled_by_hand(read_case() | overrides | {"vd_odd": 0}, 0.30)
+    assert plain == pytest.approx(with_drop, abs=1e-5)
+    assert without_drop - 0.01 < tail < without_drop
+
+
+def test_gate_drive_slows_the_start(build, tmp_path):
+    times = [model_run.startup(write_params(tmp_path, f"gate_{drive}", {"vg_out": drive}), 0.30,
+                               folder=build)["time_to_055v"] for drive in (0.0, 0.1, 0.2)]
+    assert times[0] < times[1] < times[2]
+
+
+@pytest.mark.parametrize("load", [0.5e6, 5e6, 50e6])
+def test_model_and_phase_equations_agree_under_load(build, tmp_path, load):
+    # A 2 nF output makes the ripple negligible, so the settled OUT of the model is where the
+    # phase equations of the fit, with OUT held there, deliver exactly the load current.
+    overrides = {"v_slope_odd": 0.025, "vd_odd": 0.1, "tau_odd": 1.5e-6}
+    params = write_params(tmp_path, "tail", overrides)
+    result = model_run.run(params, ("vout",), build, mode="efficiency", vgen=0.3, r_load=load, c_out=2e-9)
+    values = model_fit.read_params(params)
+    pump, _ = model_fit.steady_current(values, result["vout"], 0.3, r_gen=R_GEN)
+    assert pump == pytest.approx(result["vout"] / load, rel=0.01)
 
 
 def test_loaded_input_charge_is_three_times_output_charge(build, tmp_path):
