@@ -11,22 +11,39 @@ Phase equations
 
 In phase 1 (CLK high) PH1 is high and PH2 low. Branch A moves charge from C1A to C2A through the odd
 switch, while branch B refills C1B from VIN and empties C2B into OUT. Phase 2 is the mirror image.
-Every transfer is an RC settling over the transfer window ``t_window`` towards a residual drop.
-The node capacitance of stage k is ``c_pump (1 + beta_k)``.
+The refill and the output transfer are RC settlings over the transfer window ``t_window`` towards
+a residual drop. The odd switch is an RC settling above its knee and a subthreshold tail below
+it, and the output switch also stops where its gate runs out of drive. The node capacitance of
+stage k is ``c_pump (1 + beta_k)``.
 
 .. code-block:: text
 
    s        = swing_ratio * vin
    refill:  p1  <- (vin - vd_in) + (p1 - (vin - vd_in)) exp(-t_window / tau_in)
-   odd:     q   =  max(0, p1 + a1 s - p2 - vd_odd) * C1 C2 / (C1 + C2) * (1 - exp(-t_window / tau_odd))
+   odd:     d0  =  p1 + a1 s - p2,   q = (d0 - D(d0, t_window)) * C1 C2 / (C1 + C2)
             p1 <- p1 - q / C1,   p2 <- p2 + q / C2
-   output:  q   =  max(0, p2 + a2 s - out - vd_out) * C2 Cout / (C2 + Cout) * (1 - exp(-t_window / tau_out))
+   output:  q   =  min(max(0, p2 + a2 s - out - vd_out) * C2 Cout / (C2 + Cout),
+                       max(0, p2 + a2 s - p2' - vg_out) * C2) * (1 - exp(-t_window / tau_out))
             p2 <- p2 - q / C2,   out <- out + q / Cout
    back:    out <- out - max(0, q_back0 + q_back1 out) / Cout
    leakage: p1 <- p1 - g_leak1 p1 T / C1,   p2 <- p2 - g_leak2 p2 T / C2
    load:    out <- out exp(-T / (r_load Cout)) - i_leak_out exp((out - 0.7) / v_leak_slope) T / Cout
    plates:  q_plates = sum over the two plates that rise of c_pump (s - dv) + c_plate s
    supply:  vin  = vgen - r_gen i_in,   i_in = (q_refill + q_plates + (c_driver + c_booster) vin / 2) / T
+
+``D(d0, t)`` is the difference left across the odd switch after it has conducted for a time
+``t`` from ``d0``. With the knee ``vk = vd_odd + v_slope_odd``, the difference falls as
+``-dD/dt = (D - vd_odd) / tau_odd`` above the knee and as
+``-dD/dt = (v_slope_odd / tau_odd) (exp((D - vk) / v_slope_odd) - f) / (1 - f)`` below it, with
+``f = exp(-vk / v_slope_odd)``, so the current and its slope meet at the knee and the current is
+zero at no difference. Both parts have closed forms, which the model and the fit share
+(``odd_difference`` in ``firkick/model_fit.py``). With ``v_slope_odd`` = 0 the switch is the plain
+RC transfer towards ``vd_odd``.
+
+In the output transfer ``p2'`` is the stage-2 node of the other branch at the end of its odd
+transfer in the same phase. It is the gate of the output switch, so the switch stops once its
+source is within ``vg_out`` of it. At the held levels OUT stops the transfer first, and during
+the start-up, up to about 1.3 VIN at typical, the gate does.
 
 Here ``C1`` and ``C2`` are the node capacitances, ``T`` the length of the phase just ended,
 ``q_refill`` the charge that the refill took from VIN in that phase, and ``dv`` the change of a
@@ -73,12 +90,23 @@ testbench in the same command (see the README's testbench table). None is typed 
      - P1 during its refill
    * - vd_odd, tau_odd
      - V, s
-     - odd switch drop and its RC over the window
-     - P1 - P2 at the start and the end of the odd transfer, a line through all held levels
+     - odd switch drop and its RC above the knee
+     - P1 - P2 at the start and the end of the odd transfer at all held levels, fitted to
+       ``D`` with ``v_slope_odd`` known
+   * - v_slope_odd
+     - V
+     - rise of the difference that multiplies the odd switch's current by e below its knee
+     - the free discharge of P1A into P2A through the odd switch alone
    * - vd_out, tau_out
      - V, s
-     - output switch drop and its RC
-     - P2 - OUT during the output transfer
+     - output switch drop and the time constant of its tail
+     - P2 - OUT at the end of the output transfer, and its fall to 1/e from the start of the
+       window
+   * - vg_out
+     - V
+     - source-gate voltage at which the output switch stops
+     - the emptied stage-2 node less the other one at the end of each phase, OUT held at 0.5 VIN,
+       or at a higher held level whose transfer also ends 20 mV or more above OUT if that is less
    * - q_back0, q_back1
      - C, C/V
      - charge that flows back from OUT through the output switch in each phase
@@ -113,26 +141,132 @@ so at a load they add the part of ``tau_odd`` and ``tau_out`` that the window le
 
 The block run (``benches/model_blocks.sp``) holds OUT at 1.5, 1.7, 1.9, 2.1 and 2.3 VIN, seven
 periods at the first level, which also covers the start of the driver and the booster, and two
-more at each later one. Every node level is read just before its own plate moves. The fit
-(``python -m firkick.model_fit FOLDER``) then steps the phase equations with OUT held at each level
-and prints how far the model's OUT and input currents lie from the run's.
+more at each later one. It then holds OUT at 0.5 VIN for three more periods, where the gate of
+the output switch ends its transfer well above OUT. That level is read for ``vg_out`` alone,
+because its nodes have not settled. At slow_cold the transfer at 1.5 VIN also ends 37 mV above
+OUT, at a lower drive than at 0.5 VIN (184 against 224 mV), and the lower one is taken, because
+the higher cut the model's OUT current at 1.5 VIN to half the circuit's. Every node level is read just before its own plate moves.
+The odd switch run (``benches/model_odd.sp``) starts P1A 0.8 VIN above P2A with every other
+switch off and lets it discharge for 30 us. Its rate of fall against the difference after the
+first 5 us gives ``v_slope_odd``. The fit (``python -m firkick.model_fit FOLDER``) then steps the
+phase equations with OUT held at each level and prints how far the model's OUT and input
+currents lie from the run's.
+
+Hand estimates
+--------------
+
+Each fitted parameter at typical is set below beside an estimate from the device sizes or from
+a static run of one device. The fitted values come from the ``model`` testbench at typical
+(``signoff sim signoff/firkick.toml model --corner typical --at vdd=0.3``, extracted booster and
+pump). The static runs use the kit's tt models at 27 C: the output switch alone (80 um PMOS,
+L = 0.5 um, well on its source) and the odd switch alone (M2 with its gate and well on P2, in
+series with RA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted
+     - Estimate
+     - Basis of the estimate
+   * - c_pump
+     - 5.00 pF
+     - 5.0 pF
+     - 57.7 um by 57.7 um of MIM at 1.5 fF/um2
+   * - beta1
+     - 0.031
+     - 0.02 to 0.04
+     - drain junction of M1 (40 um) and source junction of M2 (100 um) on P1, about 0.1 to
+       0.2 pF
+   * - beta2
+     - 0.071
+     - 0.05 to 0.08
+     - junctions of M3 (80 um) and of M2's drain side, and the gate of the other branch's M3,
+       about 0.25 to 0.4 pF
+   * - swing_ratio
+     - 1.001
+     - 1
+     - the plate drivers swing from VSS to VIN
+   * - t_window
+     - 4.64 us
+     - 4.6 to 4.7 us
+     - half period less a change of 0.3 to 0.4 us
+   * - vd_in, tau_in
+     - 2.9 mV, 97 ns
+     - a few mV, about 0.1 us
+     - M1 refills fully within the window with its gate at 1.86 VIN
+   * - vd_odd, tau_odd
+     - 108 mV, 1.40 us
+     - 106 mV, 1.53 us
+     - static odd switch: the tangent of its current between 0.15 and 0.2 V, where the held
+       levels' transfers pass, is 0.58 MOhm and meets zero current at 106 mV. With
+       C1 C2 / (C1 + C2) = 2.63 pF that is 1.53 us. RA alone (1.18 MOhm) would give 3.1 us,
+       which the switch approaches only above 0.4 V
+   * - v_slope_odd
+     - 27.7 mV
+     - 23 to 26 mV
+     - kT/q is 25.9 mV at 27 C, because M2's gate and well are both on P2. The static odd
+       switch gives 23 mV between 40 and 80 mV
+   * - vd_out, tau_out
+     - 0.4 mV, 357 ns
+     - under 1 mV, 73 ns to 1.4 us
+     - the static output switch carries 736 nA at VSG = 0.3 V and VSD = 10 mV (13.6 kOhm, 73 ns
+       on C2) and 37 nA at VSG = 0.2 V (268 kOhm, 1.4 us). Its gate rises through the window
+       with the other branch's odd transfer, so VSG falls from about 0.25 to 0.13 V while the
+       tail settles
+   * - vg_out
+     - 107 mV
+     - about 0.12 V
+     - at VSD = 0.1 V the static output switch carries 12 nA near VSG = 0.12 V, which moves
+       only 10 mV of C2 in a window, and 5.3 nA at 0.1 V
+   * - q_back0, q_back1
+     - 2.4 fC, 30 fC/V
+     - 15 to 25 fC a phase
+     - gate-drain overlap of the output switches times the 0.3 V step of their gates
+   * - g_leak1, g_leak2
+     - 11 pS, 10 pS
+     - about 10 pS
+     - off current of the switches and junction leakage at 27 C, a few pA at 0.6 V
+   * - i_leak_out, v_leak_slope
+     - 0.48 nA, 0.78 V
+     - 0.56 nA at 0.7 V
+     - detector testbench
+   * - c_plate
+     - 0.22 pF
+     - 0.2 pF
+     - bottom-plate and route parasitics of each plate line in the top level's loads
+   * - c_driver
+     - 2.94 pF
+     - 2 to 4 pF
+     - the four kick capacitors (1.48 pF) and the gates of the driver's 111 devices
+   * - c_booster
+     - 1.78 pF
+     - 1 to 2 pF
+     - bottom-plate parasitics of the two 3.75 pF boost capacitors, swung by VIN
+   * - v_ready_rise, v_ready_fall
+     - 0.393 V, 0.317 V
+     - 0.375 to 0.450 V rising
+     - detector testbench at every corner
 
 Where the equations fall short
 ------------------------------
 
-The fit shows three effects that the equations leave out. Each is absorbed into a parameter, so
+The fit shows two effects that the equations leave out. Each is absorbed into a parameter, so
 the model is less exact outside the held levels.
 
-- The output switch's gate is the other branch's stage-2 node, so at low OUT the switch is short
-  of gate drive. At slow_cold, OUT = 1.5 VIN, the output transfer stops 37 mV above OUT, and the
-  model's OUT current is 11.5 % high there. Below 1.5 VIN a held level takes tens of periods to
-  settle at slow_cold, so no level is held there.
 - The off odd switch leaks from P2 back to P1 while P2's plate is high, about 9 nA at fast_hot.
   That current lies inside the fitted odd drop, and ``g_leak1`` and ``g_leak2`` carry only the
   leakage to the substrate.
 - The back charge through the output switch lands on the stage-2 node whose plate has just
   fallen and returns to OUT in the next phase. The back term drops it, and beta2 absorbs it, so
-  the model's input current is 1 to 3 % high.
+  the model's input current is 1 to 3 % high. Near the settled output that charge is most of what
+  the model loses each phase, so the model settles unloaded at 0.783 V at typical, against
+  0.816 V for the transistors (Output error budget). Up to 1 ms the gap stays within the figures
+  below.
+
+Before the gate drive and the odd switch's tail were in the equations, the fit at typical gave
+the output switch a drop of 0.4 mV and a time constant of 2.4 ns, and the model led the
+transistors by 51 mV at 0.2 ms and trailed them by 20 mV at 1 ms (Design notes, section Model).
 
 Agreement
 ---------
@@ -188,13 +322,19 @@ The planted fault
 -----------------
 
 ``tests/faults/plate_pulldown_on_vin.patch`` puts the gate of the PH1 driver's pull-down on VIN.
-The pull-down then stays on under the pull-up for the whole high phase. In a copy of the circuit
-the ``model`` testbench at typical fits ``c_driver`` = 66 pF and gives ``pce_best`` = 8.2 %, with
-the model still within 8.4 mV of the transistors, so ``pce_best_load`` (at least 15 %) fails on
-it. The whole sign-off reruns that row on the patched copy.
+The pull-down then stays on under the pull-up for the whole high phase. The fault is aimed at
+``pce_best_load_blocks``, a project row with the bar and the corner of the locked
+``pce_best_load`` on the ``model_blocks`` testbench. That testbench is the ``model`` testbench's
+command with ``--blocks-only``: the same block runs, fit, start-up and efficiency search, without
+the 1 ms transistor run, so the sign-off's rerun on the patched copy takes about 2 minutes of
+block runs in place of about 8. In a copy of the project with the patch applied,
+``signoff sim signoff/firkick.toml model_blocks --corner typical --at vdd=0.3`` fits
+``c_driver`` = 66 pF and gives ``pce_best`` = 8.3 % at 2.71 MOhm, so the row fails (extracted
+booster and pump). On the clean circuit the same command gives 37.8 % in 2.0 minutes.
 
-Other patches were run the same way (``model`` testbench at typical, extracted booster and
-pump) and moved the figure too little, or stopped the testbench, which is no catch:
+Other patches were run the same way on the ``model`` testbench of an earlier revision, whose fit
+had neither the gate drive nor the odd switch's tail, and moved the figure too little, or
+stopped the testbench, which is no catch:
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,8 @@ RANGES = {
     "v_slope_odd": (0.005, 0.1),
     "vd_out": (-0.05, 0.3),
     "tau_out": (1e-10, 1e-4),
-    "vg_out": (0.0, 0.3),
+    "vg_out": (0.0, 0.4),
+    "vg_out_slope": (-1.0, 1.0),
     "q_back0": (-1e-12, 1e-12),
     "q_back1": (-1e-12, 1e-12),
     "g_leak1": (-1e-7, 1e-7),
@@ -538,20 +539,40 @@ def stage_two_coupling(levels, c_pump, ratio1, leak_factor):
 GATE_BOUND = 0.02  # V, least rise of the emptied stage-2 node over OUT for the gate to set its end
 
 
-def gate_drive(figures):
-    """Source-gate voltage at which the output switch stops, at a held level too low for OUT to stop it.
+def gate_drives(figures):
+    """Source-gate voltage of each output switch at the end of its transfer, and how far above
+    OUT that transfer ended, for both phases of a period.
 
     The gate of each output switch is the other branch's stage-2 node, which rises through
     the phase as its odd transfer fills it. Both are read at the end of each phase.
     """
-    drives = []
-    for emptied, gate, label in (("p2b", "p2a", "middle"), ("p2a", "p2b", "stop")):
-        above = figures[f"{emptied}_{label}"] - figures["out"]
+    return [(figures[f"{emptied}_{label}"] - figures[f"{gate}_{label}"],
+             figures[f"{emptied}_{label}"] - figures["out"])
+            for emptied, gate, label in (("p2b", "p2a", "middle"), ("p2a", "p2b", "stop"))]
+
+
+def gate_drive(low, levels=()):
+    """Source-gate voltage at which the output switch stops, as a line in OUT.
+
+    It is read at a held level too low for OUT to stop the transfer, and at every higher
+    held level whose transfer also ends well above OUT. One such level gives a constant,
+    more a straight line through them. At slow_cold the drive falls as OUT nears the
+    stage-2 levels, where the switch's well is no longer held at its source.
+    """
+    outs, drives = [], []
+    for drive, above in gate_drives(low):
         if above < GATE_BOUND:
-            raise MeasurementError(f"block run: at {figures['out']:.3f} V the output transfer ends "
+            raise MeasurementError(f"block run: at {low['out']:.3f} V the output transfer ends "
                                    f"{above * 1e3:.1f} mV above OUT, so its gate does not stop it")
-        drives.append(figures[f"{emptied}_{label}"] - figures[f"{gate}_{label}"])
-    return float(np.mean(drives))
+    for figures in (low, *levels):
+        bound = [drive for drive, above in gate_drives(figures) if above >= GATE_BOUND]
+        if len(bound) == 2:
+            outs.append(figures["out"])
+            drives.append(float(np.mean(bound)))
+    if len(outs) == 1:
+        return drives[0], 0.0
+    slope, intercept = weighted_line(outs, drives, np.ones(len(outs)))
+    return intercept, slope
 
 
 def analyse(folder):
@@ -569,9 +590,8 @@ def analyse(folder):
     gate_period, *periods = held_periods(blocks)
     if len(periods) < 3:
         raise MeasurementError(f"block run: {len(periods)} held OUT levels above the lowest, at least 3 are needed")
-    gate_level = period_figures(blocks, gate_period)
-    params["vg_out"] = gate_drive(gate_level)
     levels = [period_figures(blocks, period) for period in periods]
+    params["vg_out"], params["vg_out_slope"] = gate_drive(period_figures(blocks, gate_period), levels)
     for figures in levels:
         moved = max(abs(figures[f"{node}_stop"] - figures[f"{node}_start"]) for node in NODES)
         if moved > SETTLED:
@@ -701,7 +721,8 @@ def steady_current(params, out_level, vgen, r_gen=1e3, clock_period=10e-6, most_
         nodes[f"p1{odd}"] -= q_odd / capacitance["p1"]
         nodes[f"p2{odd}"] += q_odd / capacitance["p2"]
         emptied = nodes[f"p2{other}"] + ratio["p2"] * swing
-        q_out = max(0.0, min(emptied - out_level - p["vd_out"], emptied - nodes[f"p2{odd}"] - p["vg_out"]))
+        gate = nodes[f"p2{odd}"] + p["vg_out"] + p["vg_out_slope"] * out_level
+        q_out = max(0.0, min(emptied - out_level - p["vd_out"], emptied - gate))
         q_out *= capacitance["p2"] * settle_out
         nodes[f"p2{other}"] -= q_out / capacitance["p2"]
 

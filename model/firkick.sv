@@ -15,7 +15,7 @@ module firkick (
 
   // fitted at each corner, written by the testbench before the first edge
   real c_pump, beta1, beta2, swing_ratio, t_window;
-  real vd_in, tau_in, vd_odd, tau_odd, v_slope_odd, vd_out, tau_out, vg_out;
+  real vd_in, tau_in, vd_odd, tau_odd, v_slope_odd, vd_out, tau_out, vg_out, vg_out_slope;
   real q_back0, q_back1, g_leak1, g_leak2;
   real i_leak_out, v_leak_slope;
   real c_plate, c_driver, c_booster;
@@ -90,7 +90,7 @@ module firkick (
   // stage 2 (emptied) into OUT. The plates of odd_from and emptied are the ones that rise.
   task automatic step_phase(inout real odd_from, inout real odd_to,
                             inout real refilled, inout real emptied, input real T);
-    real s, q, dv1, dv2, refilled_start, out_loaded, decay;
+    real s, q, dv1, dv2, refilled_start, out_loaded, decay, drive;
     real odd_from_start, emptied_start;
 
     c1 = c_pump * (1.0 + beta1);
@@ -115,10 +115,11 @@ module firkick (
 
     // output
     // The switch's gate is odd_to, so the transfer also stops once the emptied node is
-    // within vg_out of it, which is what holds the output back at low OUT.
+    // within vg_out + vg_out_slope out of it, which is what holds the output back at low OUT.
     q = positive(emptied + a2 * s - out - vd_out) * c2 * c_out / (c2 + c_out);
-    if (c2 * (emptied + a2 * s - odd_to - vg_out) < q)
-      q = positive(c2 * (emptied + a2 * s - odd_to - vg_out));
+    drive = vg_out + vg_out_slope * out;
+    if (c2 * (emptied + a2 * s - odd_to - drive) < q)
+      q = positive(c2 * (emptied + a2 * s - odd_to - drive));
     q = q * (1.0 - $exp(-t_window / tau_out));
     emptied = emptied - q / c2;
     out = out + q / c_out;

@@ -132,6 +132,7 @@ module firkick_tb;
     dut.vd_out = lookup("vd_out");
     dut.tau_out = lookup("tau_out");
     dut.vg_out = lookup("vg_out");
+    dut.vg_out_slope = lookup("vg_out_slope");
     dut.q_back0 = lookup("q_back0");
     dut.q_back1 = lookup("q_back1");
     dut.g_leak1 = lookup("g_leak1");

@@ -328,6 +328,7 @@ def test_odd_slope_fit_refuses_a_rising_difference():
 def test_output_gate_drive(fitted):
     params, _ = fitted
     assert params["vg_out"] == pytest.approx(TRUE["vg_out"], abs=1e-3)
+    assert params["vg_out_slope"] == 0.0
 
 
 def test_gate_drive_refuses_a_level_that_out_stops():
@@ -335,7 +336,16 @@ def test_gate_drive_refuses_a_level_that_out_stops():
     with pytest.raises(MeasurementError, match="does not stop it"):
         model_fit.gate_drive(figures)
     figures = dict(figures, out=0.3)
-    assert model_fit.gate_drive(figures) == pytest.approx(0.3075)
+    assert model_fit.gate_drive(figures) == pytest.approx((0.3075, 0.0))
+
+
+def test_gate_drive_follows_out_where_two_levels_stop_on_the_gate():
+    low = {"out": 0.15, "p2a_middle": 0.2, "p2b_middle": 0.42, "p2a_stop": 0.42, "p2b_stop": 0.2}
+    bound = {"out": 0.45, "p2a_middle": 0.3, "p2b_middle": 0.49, "p2a_stop": 0.49, "p2b_stop": 0.3}
+    free = {"out": 0.51, "p2a_middle": 0.3, "p2b_middle": 0.515, "p2a_stop": 0.515, "p2b_stop": 0.3}
+    assert model_fit.gate_drive(low, [free]) == pytest.approx((0.22, 0.0))
+    # 0.22 V at OUT = 0.15 V and 0.19 V at 0.45 V
+    assert model_fit.gate_drive(low, [bound, free]) == pytest.approx((0.235, -0.1))
 
 
 def test_input_and_output_switches(fitted):

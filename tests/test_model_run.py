@@ -130,6 +130,9 @@ def test_gate_drive_slows_the_start(build, tmp_path):
     times = [model_run.startup(write_params(tmp_path, f"gate_{drive}", {"vg_out": drive}), 0.30,
                                folder=build)["time_to_055v"] for drive in (0.0, 0.1, 0.2)]
     assert times[0] < times[1] < times[2]
+    # a drive that falls with OUT speeds the start
+    falling = write_params(tmp_path, "gate_falling", {"vg_out": 0.2, "vg_out_slope": -0.2})
+    assert model_run.startup(falling, 0.30, folder=build)["time_to_055v"] < times[2]
 
 
 @pytest.mark.parametrize("load", [0.5e6, 5e6, 50e6])
