@@ -23,7 +23,7 @@ stage k is ``c_pump (1 + beta_k)``.
    odd:     d0  =  p1 + a1 s - p2,   q = (d0 - D(d0, t_window)) * C1 C2 / (C1 + C2)
             p1 <- p1 - q / C1,   p2 <- p2 + q / C2
    output:  q   =  min(max(0, p2 + a2 s - out - vd_out) * C2 Cout / (C2 + Cout),
-                       max(0, p2 + a2 s - p2' - vg_out) * C2) * (1 - exp(-t_window / tau_out))
+                       max(0, p2 + a2 s - p2' - vg) * C2) * (1 - exp(-t_window / tau_out))
             p2 <- p2 - q / C2,   out <- out + q / Cout
    back:    out <- out - max(0, q_back0 + q_back1 out) / Cout
    leakage: p1 <- p1 - g_leak1 p1 T / C1,   p2 <- p2 - g_leak2 p2 T / C2
@@ -42,8 +42,8 @@ RC transfer towards ``vd_odd``.
 
 In the output transfer ``p2'`` is the stage-2 node of the other branch at the end of its odd
 transfer in the same phase. It is the gate of the output switch, so the switch stops once its
-source is within ``vg_out`` of it. At the held levels OUT stops the transfer first, and during
-the start-up, up to about 1.3 VIN at typical, the gate does.
+source is within ``vg = vg_out + vg_out_slope out`` of it. At the held levels OUT stops the
+transfer first, and during the start-up, up to about 1.3 VIN at typical, the gate does.
 
 Here ``C1`` and ``C2`` are the node capacitances, ``T`` the length of the phase just ended,
 ``q_refill`` the charge that the refill took from VIN in that phase, and ``dv`` the change of a
@@ -102,11 +102,12 @@ testbench in the same command (see the README's testbench table). None is typed 
      - output switch drop and the time constant of its tail
      - P2 - OUT at the end of the output transfer, and its fall to 1/e from the start of the
        window
-   * - vg_out
-     - V
-     - source-gate voltage at which the output switch stops
-     - the emptied stage-2 node less the other one at the end of each phase, OUT held at 0.5 VIN,
-       or at a higher held level whose transfer also ends 20 mV or more above OUT if that is less
+   * - vg_out, vg_out_slope
+     - V, V/V
+     - source-gate voltage at which the output switch stops, at OUT = 0, and its change with OUT
+     - the emptied stage-2 node less the other one at the end of each phase, OUT held at 0.5 VIN
+       and at every higher held level whose transfer also ends 20 mV or more above OUT, a line
+       through them (a constant where only 0.5 VIN is such a level)
    * - q_back0, q_back1
      - C, C/V
      - charge that flows back from OUT through the output switch in each phase
@@ -142,15 +143,20 @@ so at a load they add the part of ``tau_odd`` and ``tau_out`` that the window le
 The block run (``benches/model_blocks.sp``) holds OUT at 1.5, 1.7, 1.9, 2.1 and 2.3 VIN, seven
 periods at the first level, which also covers the start of the driver and the booster, and two
 more at each later one. It then holds OUT at 0.5 VIN for three more periods, where the gate of
-the output switch ends its transfer well above OUT. That level is read for ``vg_out`` alone,
-because its nodes have not settled. At slow_cold the transfer at 1.5 VIN also ends 37 mV above
-OUT, at a lower drive than at 0.5 VIN (184 against 224 mV), and the lower one is taken, because
-the higher cut the model's OUT current at 1.5 VIN to half the circuit's. Every node level is read just before its own plate moves.
+the output switch ends its transfer well above OUT. That level is read only for the gate drive,
+because its nodes have not settled. Every node level is read just before its own plate moves.
 The odd switch run (``benches/model_odd.sp``) starts P1A 0.8 VIN above P2A with every other
 switch off and lets it discharge for 30 us. Its rate of fall against the difference after the
 first 5 us gives ``v_slope_odd``. The fit (``python -m firkick.model_fit FOLDER``) then steps the
 phase equations with OUT held at each level and prints how far the model's OUT and input
 currents lie from the run's.
+
+At slow_cold the transfer at 1.5 VIN also ends 37 mV above OUT, at a lower drive than at
+0.5 VIN (184 against 224 mV), so the drive falls with OUT there. A likely cause is the output
+switch's well, which neither well switch holds once OUT and the emptied node lie within a
+threshold of each other, but no run has checked it. A constant drive of 224 mV cut the model's
+OUT current at 1.5 VIN to half the circuit's and missed the transistors by 34 and 36 mV at 0.2
+and 0.5 ms.
 
 Hand estimates
 --------------
@@ -214,8 +220,8 @@ series with RA).
        on C2) and 37 nA at VSG = 0.2 V (268 kOhm, 1.4 us). Its gate rises through the window
        with the other branch's odd transfer, so VSG falls from about 0.25 to 0.13 V while the
        tail settles
-   * - vg_out
-     - 107 mV
+   * - vg_out, vg_out_slope
+     - 107 mV, 0
      - about 0.12 V
      - at VSD = 0.1 V the static output switch carries 12 nA near VSG = 0.12 V, which moves
        only 10 mV of C2 in a window, and 5.3 nA at 0.1 V
