@@ -35,10 +35,10 @@ stage k is ``c_pump (1 + beta_k)``.
 ``t`` from ``d0``. With the knee ``vk = vd_odd + v_slope_odd``, the difference falls as
 ``-dD/dt = (D - vd_odd) / tau_odd`` above the knee and as
 ``-dD/dt = (v_slope_odd / tau_odd) (exp((D - vk) / v_slope_odd) - f) / (1 - f)`` below it, with
-``f = exp(-vk / v_slope_odd)``, so the current and its slope meet at the knee and the current is
-zero at no difference. Both parts have closed forms, which the model and the fit share
-(``odd_difference`` in ``firkick/model_fit.py``). With ``v_slope_odd`` = 0 the switch is the plain
-RC transfer towards ``vd_odd``.
+``f = exp(-vk / v_slope_odd)``, so the two currents meet at the knee and the current is zero at
+no difference. Both parts have closed forms, which the model (``odd_difference`` in
+``model/firkick.sv``) and the fit (the function of the same name in ``firkick/model_fit.py``)
+both use. With ``v_slope_odd`` = 0 the switch is the plain RC transfer towards ``vd_odd``.
 
 In the output transfer ``p2'`` is the stage-2 node of the other branch at the end of its odd
 transfer in the same phase. It is the gate of the output switch, so the switch stops once its
@@ -145,8 +145,8 @@ periods at the first level, which also covers the start of the driver and the bo
 more at each later one. It then holds OUT at 0.5 VIN for three more periods, where the gate of
 the output switch ends its transfer well above OUT. That level is read only for the gate drive,
 because its nodes have not settled. Every node level is read just before its own plate moves.
-The odd switch run (``benches/model_odd.sp``) starts P1A 0.8 VIN above P2A with every other
-switch off and lets it discharge for 30 us. Its rate of fall against the difference after the
+The odd switch run (``benches/model_odd.sp``) starts P1A 0.8 VIN above P2A, which a source
+holds, with every other switch off, and lets it discharge for 30 us. Its rate of fall against the difference after the
 first 5 us gives ``v_slope_odd``. The fit (``python -m firkick.model_fit FOLDER``) then steps the
 phase equations with OUT held at each level and prints how far the model's OUT and input
 currents lie from the run's.
@@ -202,14 +202,14 @@ series with RA).
      - a few mV, about 0.1 us
      - M1 refills fully within the window with its gate at 1.86 VIN
    * - vd_odd, tau_odd
-     - 108 mV, 1.40 us
+     - 108 mV, 1.42 us
      - 106 mV, 1.53 us
      - static odd switch: the tangent of its current between 0.15 and 0.2 V, where the held
        levels' transfers pass, is 0.58 MOhm and meets zero current at 106 mV. With
        C1 C2 / (C1 + C2) = 2.63 pF that is 1.53 us. RA alone (1.18 MOhm) would give 3.1 us,
        which the switch approaches only above 0.4 V
    * - v_slope_odd
-     - 27.7 mV
+     - 27.1 mV
      - 23 to 26 mV
      - kT/q is 25.9 mV at 27 C, because M2's gate and well are both on P2. The static odd
        switch gives 23 mV between 40 and 80 mV
@@ -266,9 +266,9 @@ the model is less exact outside the held levels.
 - The back charge through the output switch lands on the stage-2 node whose plate has just
   fallen and returns to OUT in the next phase. The back term drops it, and beta2 absorbs it, so
   the model's input current is 1 to 3 % high. Near the settled output that charge is most of what
-  the model loses each phase, so the model settles unloaded at 0.783 V at typical, against
-  0.816 V for the transistors (Output error budget). Up to 1 ms the gap stays within the figures
-  below.
+  the model loses each phase, so the model settles unloaded at 0.782 V at typical, 0.722 V at
+  slow_cold and 0.765 V at fast_hot, against 0.816, 0.762 and 0.777 V for the transistors
+  (Output error budget). Up to 1 ms the gap stays within the figures below.
 
 Before the gate drive and the odd switch's tail were in the equations, the fit at typical gave
 the output switch a drop of 0.4 mV and a time constant of 2.4 ns, and the model led the
@@ -277,52 +277,60 @@ transistors by 51 mV at 0.2 ms and trailed them by 20 mV at 1 ms (Design notes, 
 Agreement
 ---------
 
-The ``model`` testbench of the clean-clone CI run of this revision (whole ``signoff run`` of
-``signoff/firkick.toml``, Vin 0.30 V, extracted booster and pump, clock driver and detector on
-their schematics) gives, at 1 ms from a discharged 50 pF:
+The ``model`` testbench compares the model with the startup testbench's circuit from a discharged
+50 pF at 0.2, 0.5 and 1 ms (``vout_error_02ms``, ``vout_error_05ms``, ``vout_error``) and prints
+the time to 0.55 V of both, because a figure at 1 ms alone cannot show errors that cancel. The
+figures below come from ``signoff sim signoff/firkick.toml model --corner C --at vdd=0.3`` at each
+corner on this revision, Vin 0.30 V, extracted booster and pump, clock driver and detector on
+their schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Transistors (V)
-     - Model (V)
-     - ``vout_error`` (mV)
+     - Error at 0.2 ms (mV)
+     - Error at 0.5 ms (mV)
+     - Error at 1 ms (mV)
+     - OUT at 1 ms, transistors and model (V)
+     - Time to 0.55 V, transistors and model (ms)
      - ``pce_best`` (%)
      - Best load (MOhm)
-     - Speed-up
    * - typical
-     - 0.7781
-     - 0.7580
-     - 20.1
-     - 37.9
-     - 5.16
-     - 8 700
+     - 6.3
+     - 9.1
+     - 1.4
+     - 0.7781, 0.7767
+     - 0.190, 0.189
+     - 37.8
+     - 5.12
    * - slow_cold
-     - 0.7010
-     - 0.7008
-     - 0.2
-     - 34.7
-     - 5.33
-     - 5 300
+     - 13.9
+     - 23.6
+     - 5.7
+     - 0.7010, 0.7067
+     - 0.485, 0.463
+     - 34.5
+     - 5.20
    * - fast_hot
-     - 0.7585
-     - 0.7630
-     - 4.5
+     - 5.1
+     - 9.7
+     - 6.7
+     - 0.7585, 0.7652
+     - 0.155, 0.160
      - 25.2
-     - 3.48
-     - 13 300
+     - 3.47
 
-``model_agreement`` (at most 30 mV at every corner) and ``pce_best_load`` (at least 15 % at
-typical) are met, and so is the stretch row of 25 % at typical. The speed-up is the transistor
-run's time over the model's start-up run, on a loaded machine, so it varies from run to run,
-and has no limit. At typical the
-model's output lies 20 mV below the transistors'. That gap was not traced to one term; the
-shortfalls listed above are where it would be sought.
+``model_agreement`` (at most 30 mV at 1 ms at every corner) and ``pce_best_load`` (at least 15 %
+at typical) are met, and so is the stretch row of 25 % at typical. Between the three instants
+the error is larger at two corners: at slow_cold the model leads by up to 31 mV near 0.4 ms,
+where the transistors' rise steepens from 9 to 18 mV a period and the straight line of the gate
+drive follows it only in part, and at fast_hot the model trails by up to 44 mV near 0.05 ms,
+while the driver and the booster start.
 
 The transistor run at the model's best load at typical (``make pce-transistor``, the ``pce``
-testbench at 5.16 MOhm, settled) gives 39.6 %, with 146.6 nW at the generator's terminals and
-58.0 nW into the load at 0.547 V, against the model's 37.9 % at the same load.
+testbench at 5.16 MOhm, settled, on an earlier revision of the model) gives 39.6 %, with
+146.6 nW at the generator's terminals and 58.0 nW into the load at 0.547 V, against the model's
+37.9 % at the same load then. The present fit gives 37.8 % at 5.12 MOhm.
 
 The planted fault
 -----------------
@@ -336,7 +344,8 @@ the 1 ms transistor run, so the sign-off's rerun on the patched copy takes about
 block runs in place of about 8. In a copy of the project with the patch applied,
 ``signoff sim signoff/firkick.toml model_blocks --corner typical --at vdd=0.3`` fits
 ``c_driver`` = 66 pF and gives ``pce_best`` = 8.3 % at 2.71 MOhm, so the row fails (extracted
-booster and pump). On the clean circuit the same command gives 37.8 % in 2.0 minutes.
+booster and pump). The run took 1 min 59 s on a loaded machine, and the same command on the
+clean circuit gives 37.8 % in 2 min 16 s.
 
 Other patches were run the same way on the ``model`` testbench of an earlier revision, whose fit
 had neither the gate drive nor the odd switch's tail, and moved the figure too little, or
