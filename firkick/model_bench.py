@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -13,6 +14,8 @@ from firkick import model_fit, model_run, probes
 from firkick.waveform import MeasurementError, figure_line, first_rise_through, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
+# The testbenches' own CPU report needs signoff's $ROOT, and this command reports its runs' CPU itself.
+CPU_REPORT = "benches/cpu_time.inc"
 STOP = 1e-3
 INSTANTS = (0.2e-3, 0.5e-3, STOP)
 LEVEL = 0.55
@@ -33,6 +36,8 @@ def inline(text, root=ROOT):
             name = line.split(None, 1)[1].strip().strip("'\"")
             if name == "spice/firkick.spice":
                 result.append(top_level_text(root))
+            elif name == CPU_REPORT:
+                pass
             else:
                 result.append(inline((root / name).read_text(), root))
             continue
@@ -129,6 +134,13 @@ def time_lines(model, transistor=None):
     return lines
 
 
+def cpu_seconds():
+    """User and system time of this command and of every run that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -184,6 +196,7 @@ def main(argv=None):
     if not args.blocks_only:
         lines.append(figure_line("speedup", seconds["transistor.sp"] / model_seconds))
     lines += [figure_line(f"param_{name}", value) for name, value in params.items()]
+    lines.append(figure_line("cpu_seconds", cpu_seconds()))
     print("\n".join(lines))
     return 0
 

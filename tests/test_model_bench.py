@@ -19,6 +19,8 @@ def test_transistor_deck_keeps_the_circuit_and_saves_out_and_ready(tmp_path):
     assert lines[2] == ".include /corner/cells.spice"
     assert ".save v(out) v(ready)" in lines
     assert "wrdata transistor.txt v(out) v(ready)" in lines
+    # signoff alone fills in $ROOT, so the testbench's own CPU report stays out
+    assert "$ROOT" not in text and "cpu_seconds.sh" not in text
     # the same 1 ms transient as the startup testbench
     startup = (Path(__file__).parent.parent / "benches" / "startup.sp").read_text().splitlines()
     transient = [line for line in startup if line.startswith("tran ")]
@@ -107,3 +109,10 @@ def test_blocks_only_runs_no_transistor_deck(tmp_path, monkeypatch):
     assert code == 1
     assert not (tmp_path / "run" / "transistor.sp").exists()
     assert started == ["model_blocks.sp"]
+
+
+def test_cpu_seconds_grow_with_a_waited_run():
+    before = model_bench.cpu_seconds()
+    subprocess.run(["sh", "-c", "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done"], check=True)
+    after = model_bench.cpu_seconds()
+    assert after - before > 0.05
