@@ -260,6 +260,36 @@ The fit refused a heavy clock driver
    The supply charges are direct measurements, so their ranges now run to 500 pF and 200 pF,
    which still refuses a charge read in the wrong unit or with the wrong sign.
 
+The model's fit at typical compensated
+   The ``model`` testbench at typical agreed with the transistors within 20.1 mV at 1 ms, but it
+   led them by 51 mV at 0.2 ms, trailed them by 20 mV at 1 ms, and reached 0.55 V at 0.158 ms
+   against 0.190 ms. Two terms were missing from its equations. At low OUT the output switch
+   stops once its source comes within about 0.1 V of its gate, the other branch's stage-2
+   node, so during the start-up each output transfer ended 100 to 175 mV above OUT. The fitted
+   drop of 0.4 mV, read only at held levels from 1.5 VIN up, could not show this. Below about
+   0.13 V the odd switch's current falls by e for every 27 mV instead of stopping at a drop, so
+   near the settled output it still moves charge that the fitted 97 mV drop held back, and the
+   model settled near 0.76 V while the transistors kept rising. The fit now reads the gate
+   drive at a held level of 0.5 VIN and the subthreshold slope from a free discharge of the odd
+   switch (``benches/model_odd.sp``), and the model carries both. The output switch's time
+   constant is now read on the tail after the change (357 ns), because the old reading of
+   2.4 ns timed the fast dump while the plate that lowers its gate falls. At typical the errors
+   are now 6.3, 9.1 and 1.4 mV at 0.2, 0.5 and 1 ms (``model`` testbench, ``signoff sim``).
+
+A constant gate drive missed the start-up at slow_cold
+   With the gate drive read at 0.5 VIN alone (224 mV), the model missed the transistors at
+   slow_cold by 34.5 mV at 0.2 ms and 36.4 mV at 0.5 ms. The transistors rise by 9 mV a period
+   up to 0.25 V and by 18 mV a period between 0.3 and 0.45 V, while the model rose by a steady
+   11 mV. At 1.5 VIN the transfer there also ends on the gate, at 184 mV. The drive is now a
+   straight line in OUT through every held level whose transfer ends 20 mV or more above OUT,
+   which gives 13.9 and 23.6 mV. Why the drive falls is not checked. A likely cause is the
+   output switch's well, which neither well switch holds near the end of the transfer.
+
+The odd switch run went below zero at fast_hot
+   With P2A left free, the off output switch leaked from OUT into P2A at fast_hot, the
+   difference went below zero within 20 us, and the slope fit returned a drop of -0.98 V, which
+   its range refused. P2A is now held by a source in that run.
+
 Testbenches
 -----------
 
@@ -376,6 +406,14 @@ A 50 ns step stopped the startup runs of two patched copies
    planted efficiency fault (0.738364 V against 0.738361 V at 30 ns). Every run completed, within
    1 mV of the 20 ns runs, so the startup testbench takes 50 ns. The two patched copies
    that stopped are not the product, and neither is a planted fault.
+
+The efficiency fault reran the 1 ms transistor run
+   The fault was aimed at ``pce_best_load`` on the ``model`` testbench, so every sign-off's
+   fault tail reran its 1 ms transistor run, about 8 minutes of one core. The project row
+   ``pce_best_load_blocks``, with the same bar and corner, now carries the fault on
+   ``model_blocks`` (the same command with ``--blocks-only``). The patched copy fails it at
+   8.3 % after about 2 minutes (``signoff sim`` of ``model_blocks`` at typical on a copy with the
+   patch applied).
 
 The clock testbench ran 115 us from a discharged output in every run
    The clock rows read one period early in start-up, from 105 to 115 us, and each of their 37
