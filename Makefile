@@ -125,7 +125,7 @@ model-sweeps: venv
 # the whole circuit settled into the model's best load at typical, outside CI
 # (the model's best load at typical, r_best_mohm of the model testbench); its figures are
 # copied into doc/model/transistor_pce.txt, which the datasheet plots read
-PCE_LOAD ?= 5.16e6
+PCE_LOAD ?= 5.12e6
 PCE_FIGURES := pce_pct|p_in_nw|p_out_nw|vout_v|r_load_ohm|out_drift_mv
 pce-transistor: venv layout
 	signoff sim $(CONFIG) pce --corner typical --at vdd=0.3 --at rload=$(PCE_LOAD) --out build/pce
