@@ -5,7 +5,7 @@ BOOT_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/firkick.toml
 SIM := build/signoff/firkick.sim
 
-.PHONY: all venv layout pictures startup test pytest signoff settle budget crossings startup-mismatch model-params model-sweeps pce-transistor datasheet-table datasheet-plots clean
+.PHONY: all venv layout pictures startup test pytest signoff settle budget crossings clock-window startup-mismatch model-params model-sweeps pce-transistor datasheet-table datasheet-plots clean
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := firkick_booster firkick_pump
@@ -84,6 +84,12 @@ budget: venv layout
 # crossings of the corners and start-up under mismatch, outside CI
 crossings: venv layout
 	signoff run crossings/firkick_crossings.toml
+
+# whole circuit at five clock periods and seven points, outside CI
+clock-window: venv layout
+	nice -n 10 signoff run -j 3 crossings/firkick_clock_window.toml --out build/clock_window \
+	    > build/clock_window.log 2>&1 || true
+	$(PYTHON) -m firkick.clock_window build/clock_window/spec/clock_window
 
 startup-mismatch: venv layout
 	signoff run crossings/firkick_startup_mismatch.toml
