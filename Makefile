@@ -86,10 +86,13 @@ crossings: venv layout
 	signoff run crossings/firkick_crossings.toml
 
 # whole circuit at five clock periods and seven points, outside CI
+# Some rows fail by design at the edges of the window, so the verdict of the run is not used:
+# the table script judges every run from its log and fails on a run that is missing or garbled.
 clock-window: venv layout
 	nice -n 10 signoff run -j 3 crossings/firkick_clock_window.toml --out build/clock_window \
 	    > build/clock_window.log 2>&1 || true
-	$(PYTHON) -m firkick.clock_window build/clock_window/spec/clock_window
+	$(PYTHON) -m firkick.clock_window build/clock_window/spec/clock_window > build/clock_window.rst
+	cat build/clock_window.rst
 
 startup-mismatch: venv layout
 	signoff run crossings/firkick_startup_mismatch.toml

@@ -89,6 +89,12 @@ def judge(run):
     if run["stop"] is not None:
         return [run["stop"]]
     misses = []
+
+    # flag a driver that never lifted GA, whose change figures then time a noise crossing
+    ga_high = run["figures"].get("ga_high")
+    if ga_high is not None and ga_high < 0.5:
+        misses.append("GA never lifted")
+
     for name, least, greatest in LIMITS:
         value = run["figures"].get(name)
         if value is None:
@@ -152,27 +158,26 @@ def format_value(value, digits=3):
 
 
 def run_table(grid):
-    """Table of every run, as reStructuredText list-table lines."""
+    """Table of every run, as a reStructuredText csv-table."""
     columns = ("vout_1ms", "margin_ga", "margin_gb", "margin_gb_off", "margin_ga_on", "ga_high",
                "change_to_phase1", "change_to_phase2", "q_back")
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Point", "     - kHz", *[f"     - {name}" for name in columns],
-             "     - CPU min", "     - Misses"]
+    units = {"vout_1ms": "V", "ga_high": "VIN", "q_back": "pC"}
+    header = ["Point", "kHz", *[f"{name} ({units.get(name, 'us')})" for name in columns],
+              "CPU min", "Misses"]
+    lines = [".. csv-table::", "   :header: " + ", ".join(f'"{name}"' for name in header), ""]
     for point in POINTS:
         for period in PERIODS:
             run = grid[point, period]
-            frequency = f"{1 / period_seconds(period) / 1e3:.0f}"
-            lines += [f"   * - {point}", f"     - {frequency}"]
+            cells = [point, f"{1 / period_seconds(period) / 1e3:.0f}"]
             if run is None:
-                lines += ["     -"] * len(columns) + ["     -", "     - not run"]
-                continue
-            for name in columns:
-                digits = 4 if name == "q_back" else 3
-                lines.append(f"     - {format_value(run['figures'].get(name), digits)}".rstrip())
-            cpu = None if run["cpu_s"] is None else run["cpu_s"] / 60
-            lines.append(f"     - {format_value(cpu, 1)}".rstrip())
-            misses = judge(run)
-            lines.append(f"     - {', '.join(misses) if misses else 'none'}")
+                cells += [""] * (len(columns) + 1) + ["not run"]
+            else:
+                for name in columns:
+                    cells.append(format_value(run["figures"].get(name), 4 if name == "q_back" else 3))
+                cells.append(format_value(None if run["cpu_s"] is None else run["cpu_s"] / 60, 1))
+                misses = judge(run)
+                cells.append(", ".join(misses) if misses else "none")
+            lines.append("   " + ", ".join(f'"{cell}"' if "," in cell else cell for cell in cells))
     return lines
 
 

@@ -111,3 +111,10 @@ def test_log_cut_short_is_a_crash_once_the_run_is_over(tmp_path):
 def test_main_fails_on_missing_folder(tmp_path, capsys):
     assert clock_window.main([str(tmp_path / "none")]) == 1
     assert "no such folder" in capsys.readouterr().err
+
+
+def test_stalled_driver_is_flagged(tmp_path):
+    write_run(tmp_path / "run", dict(GOOD, ga_high=-7e-6, vout_1ms=0.012))
+    misses = clock_window.judge(clock_window.read_run(tmp_path / "run"))
+    assert misses[0] == "GA never lifted"
+    assert "ga_high" in misses and "vout_1ms" in misses
