@@ -70,6 +70,10 @@ def read_run(folder, over=False):
         if not match:
             continue
         name, value = match.groups()
+
+        # skip an empty echo, which a measure that failed in a stopped run leaves
+        if not value:
+            continue
         try:
             number_value = float(value)
         except ValueError:
@@ -88,17 +92,18 @@ def judge(run):
     """Rows that a run misses, by figure name; a missing figure is a miss."""
     if run["stop"] is not None:
         return [run["stop"]]
-    misses = []
-
-    # flag a driver that never lifted GA, whose change figures then time a noise crossing
+    # Report a driver that never lifted GA as stalled, with its output alone, because its
+    # edges and change figures then time noise crossings.
     ga_high = run["figures"].get("ga_high")
     if ga_high is not None and ga_high < 0.5:
-        misses.append("GA never lifted")
+        vout = run["figures"].get("vout_1ms")
+        return ["stalled, GA never lifted"] + (["vout_1ms"] if vout is None or vout < LIMITS[0][1] else [])
 
+    misses = []
     for name, least, greatest in LIMITS:
         value = run["figures"].get(name)
         if value is None:
-            misses.append(f"{name} not measured")
+            misses.append(f"{name} missing")
         elif least is not None and value < least:
             misses.append(name)
         elif greatest is not None and value > greatest:

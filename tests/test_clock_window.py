@@ -41,11 +41,11 @@ def test_missing_edge_and_low_output_are_misses(tmp_path):
     del figures["margin_ga"]
     write_run(tmp_path / "run", figures)
     misses = clock_window.judge(clock_window.read_run(tmp_path / "run"))
-    assert misses == ["vout_1ms", "margin_ga not measured"]
+    assert misses == ["vout_1ms", "margin_ga missing"]
 
 
 def test_timestep_stop_is_recorded(tmp_path):
-    write_run(tmp_path / "run", {"period_us": 5},
+    write_run(tmp_path / "run", {"period_us": 5, "ga_high": ""},
               tail="doAnalyses: TRAN:  Timestep too small; time = 3.1e-04\nTotal analysis time (seconds) = 90\n")
     assert clock_window.judge(clock_window.read_run(tmp_path / "run")) == ["timestep too small"]
 
@@ -116,5 +116,4 @@ def test_main_fails_on_missing_folder(tmp_path, capsys):
 def test_stalled_driver_is_flagged(tmp_path):
     write_run(tmp_path / "run", dict(GOOD, ga_high=-7e-6, vout_1ms=0.012))
     misses = clock_window.judge(clock_window.read_run(tmp_path / "run"))
-    assert misses[0] == "GA never lifted"
-    assert "ga_high" in misses and "vout_1ms" in misses
+    assert misses == ["stalled, GA never lifted", "vout_1ms"]
