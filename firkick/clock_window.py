@@ -136,26 +136,36 @@ def window(periods, holds):
     }
 
 
-def collect(runs_folder, partial=False):
-    """Every run of the grid, read and judged; a missing run fails unless partial."""
-    runs_folder = Path(runs_folder)
-    if not runs_folder.is_dir():
-        raise MeasurementError(f"{runs_folder}: no such folder")
-    # take the signoff run as over once its report is written
-    over = (runs_folder.parent.parent / "report.json").is_file()
+def collect(runs_folders, partial=False):
+    """Every run of the grid, read and judged; a missing run fails unless partial.
 
+    A run found in a later folder replaces the same run of an earlier one.
+    """
+    if isinstance(runs_folders, (str, Path)):
+        runs_folders = [runs_folders]
     grid = {}
-    for point in POINTS:
-        for period in PERIODS:
-            folder = runs_folder / f"{point}_clk_period_{period}"
-            try:
-                run = read_run(folder, over)
-            except MeasurementError:
-                if not partial:
-                    raise
-                run = None
-            grid[point, period] = run
-    return grid
+    for runs_folder in map(Path, runs_folders):
+        if not runs_folder.is_dir():
+            raise MeasurementError(f"{runs_folder}: no such folder")
+
+        # take a signoff run or sim as over once its values are written
+        over = (runs_folder.parent / "values.csv").is_file()
+
+        for point in POINTS:
+            for period in PERIODS:
+                folder = runs_folder / f"{point}_clk_period_{period}"
+                if folder.is_dir() or (point, period) not in grid:
+                    grid[point, period] = folder, over
+
+    runs = {}
+    for key, (folder, over) in grid.items():
+        try:
+            runs[key] = read_run(folder, over)
+        except MeasurementError:
+            if not partial:
+                raise
+            runs[key] = None
+    return runs
 
 
 def format_value(value, digits=3):
@@ -220,7 +230,8 @@ def window_table(grid):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", help="spec/clock_window folder of the signoff run")
+    parser.add_argument("runs", nargs="+",
+                        help="spec/clock_window folders of signoff runs, a later one replacing runs of an earlier one")
     parser.add_argument("--partial", action="store_true", help="list runs not yet finished as not run")
     args = parser.parse_args(argv)
     try:

@@ -117,3 +117,11 @@ def test_stalled_driver_is_flagged(tmp_path):
     write_run(tmp_path / "run", dict(GOOD, ga_high=-7e-6, vout_1ms=0.012))
     misses = clock_window.judge(clock_window.read_run(tmp_path / "run"))
     assert misses == ["stalled, GA never lifted", "vout_1ms"]
+
+
+def test_later_folder_replaces_runs(tmp_path):
+    write_grid(tmp_path / "first", lambda point, period: dict(GOOD, vout_1ms=0.5))
+    write_run(tmp_path / "second" / "fs_hot_clk_period_10u", GOOD)
+    grid = clock_window.collect([tmp_path / "first", tmp_path / "second"])
+    assert grid["fs_hot", "10u"]["figures"]["vout_1ms"] == pytest.approx(0.78)
+    assert grid["fs_hot", "5u"]["figures"]["vout_1ms"] == pytest.approx(0.5)
