@@ -16,11 +16,13 @@ Rgen gen vin 1k
 
 * clock at 50 % duty, high level at VIN
 * The clock's own supply current is drawn from VIN, as an oscillator on VIN would draw it.
-* Take the positive part with a 1 nA rounding, because max() stopped fs 70 C runs with a
-* timestep too small at VIN. The rounding draws 0.5 nA at zero current.
+* Drive CLK through 1 kOhm and take the positive part with a 1 nA rounding, because a stiff
+* source and max() stopped the fs 70 C runs with a timestep too small at VIN. The rounding
+* draws 0.5 nA at zero current.
 Vshape shape 0 PULSE(0 1 {clk_delay} {clk_edge} {clk_edge} {clk_period/2-clk_edge} {clk_period})
 Bclk clk_drive 0 V = v(vin) * v(shape)
-Vsense_clk clk_drive clk 0
+Vsense_clk clk_drive clk_series 0
+Rclk_series clk_series clk 1k
 Bclk_supply vin 0 I = 0.5 * (i(Vsense_clk) + sqrt(i(Vsense_clk) * i(Vsense_clk) + 1e-18))
 
 * circuit, with a sense source on its output
