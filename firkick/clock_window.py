@@ -199,7 +199,8 @@ def run_table(grid):
 def window_table(grid):
     """Each point's window, from the runs that finished."""
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Point", "     - Shortest half period (us)", "     - Longest period (us)"]
+             "   * - Point", "     - Frequencies that hold (kHz)", "     - Shortest half period (us)",
+             "     - Longest period (us)"]
     periods = [period_seconds(period) for period in PERIODS]
     for point in POINTS:
         runs = [grid[point, period] for period in PERIODS]
@@ -207,11 +208,17 @@ def window_table(grid):
         result = window([period for period, _ in done], [not judge(run) for _, run in done])
         lines.append(f"   * - {point}")
         if len(done) < len(PERIODS):
-            lines += ["     - incomplete", "     - incomplete"]
+            lines += ["     - incomplete"] * 3
+            continue
+        stopped = sum(run["stop"] in ("timestep too small", "crashed") for _, run in done)
+        if stopped:
+            lines += [f"     - incomplete, {stopped} runs stopped"] + ["     - incomplete"] * 2
             continue
         if result["shortest_half_us"] is None:
-            lines += ["     - no period holds", "     - no period holds"]
+            lines += ["     - none"] + ["     - no period holds"] * 2
             continue
+        holding = [f"{1 / period / 1e3:.0f}" for period, run in done if not judge(run)]
+        lines.append(f"     - {', '.join(sorted(holding, key=float))}")
         half = f"{result['shortest_half_us']:.2f}"
         if result["half_bracket"] is not None:
             half += f" (fails at {result['half_bracket']:.2f})"

@@ -76,10 +76,11 @@ def test_grid_window_from_runs(tmp_path):
     write_grid(tmp_path, figures_at)
     lines = clock_window.window_table(clock_window.collect(tmp_path))
     slow = lines.index("   * - slow_cold")
-    assert lines[slow + 1] == "     - 3.57 (fails at 2.50)"
-    assert lines[slow + 2] == "     - 14.3 (fails at 20.0)"
+    assert lines[slow + 1] == "     - 70, 100, 140"
+    assert lines[slow + 2] == "     - 3.57 (fails at 2.50)"
+    assert lines[slow + 3] == "     - 14.3 (fails at 20.0)"
     typical = lines.index("   * - typical")
-    assert lines[typical + 2] == "     - 20.0 or more (longest measured)"
+    assert lines[typical + 3] == "     - 20.0 or more (longest measured)"
 
 
 def test_missing_run_fails(tmp_path):
@@ -125,3 +126,12 @@ def test_later_folder_replaces_runs(tmp_path):
     grid = clock_window.collect([tmp_path / "first", tmp_path / "second"])
     assert grid["fs_hot", "10u"]["figures"]["vout_1ms"] == pytest.approx(0.78)
     assert grid["fs_hot", "5u"]["figures"]["vout_1ms"] == pytest.approx(0.5)
+
+
+def test_stopped_run_leaves_the_window_incomplete(tmp_path):
+    write_grid(tmp_path, lambda point, period: GOOD)
+    write_run(tmp_path / "again" / "fs_hot_clk_period_20u", {"period_us": 20},
+              tail="doAnalyses: TRAN:  Timestep too small\nTotal analysis time (seconds) = 90\n")
+    lines = clock_window.window_table(clock_window.collect([tmp_path, tmp_path / "again"]))
+    fs = lines.index("   * - fs_hot")
+    assert lines[fs + 1] == "     - incomplete, 1 runs stopped"
