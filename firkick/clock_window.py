@@ -27,6 +27,7 @@ LIMITS = (
 )
 
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S*)\s*$")
+STOP_TIME = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
 CPU_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
 POINT_COUNT = re.compile(r"^Transient timepoints = (\d+)")
 STOPS = (
@@ -52,12 +53,15 @@ def read_run(folder, over=False):
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no such run log")
-    run = {"figures": {}, "stop": None, "cpu_s": None, "points": None}
+    run = {"figures": {}, "stop": None, "stop_time": None, "cpu_s": None, "points": None}
     for number, line in enumerate(log.read_text(errors="replace").splitlines(), start=1):
         lower = line.lower()
         for marker, stop in STOPS:
             if marker in lower and run["stop"] is None:
                 run["stop"] = stop
+        match = STOP_TIME.search(line)
+        if match:
+            run["stop_time"] = float(match.group(1))
         match = CPU_TIME.match(line)
         if match:
             run["cpu_s"] = float(match.group(1))
@@ -91,6 +95,8 @@ def read_run(folder, over=False):
 def judge(run):
     """Rows that a run misses, by figure name; a missing figure is a miss."""
     if run["stop"] is not None:
+        if run["stop_time"] is not None:
+            return [f"{run['stop']} at {run['stop_time'] * 1e6:.0f} us"]
         return [run["stop"]]
     # Report a driver that never lifted GA as stalled, with its output alone, because its
     # edges and change figures then time noise crossings.
@@ -187,8 +193,13 @@ def run_table(grid):
             if run is None:
                 cells += [""] * (len(columns) + 1) + ["not run"]
             else:
+                # blank the figures of a run that stopped before the end of its measured period
+                figures = dict(run["figures"])
+                end = (figures.get("t_start_us", 0) + figures.get("period_us", 0)) * 1e-6
+                if run["stop_time"] is not None and run["stop_time"] < end:
+                    figures = {}
                 for name in columns:
-                    cells.append(format_value(run["figures"].get(name), 4 if name == "q_back" else 3))
+                    cells.append(format_value(figures.get(name), 4 if name == "q_back" else 3))
                 cells.append(format_value(None if run["cpu_s"] is None else run["cpu_s"] / 60, 1))
                 misses = judge(run)
                 cells.append(", ".join(misses) if misses else "none")
@@ -210,7 +221,7 @@ def window_table(grid):
         if len(done) < len(PERIODS):
             lines += ["     - incomplete"] * 3
             continue
-        stopped = sum(run["stop"] in ("timestep too small", "crashed") for _, run in done)
+        stopped = sum(run["stop"] is not None for _, run in done)
         if stopped:
             lines += [f"     - incomplete, {stopped} runs stopped"] + ["     - incomplete"] * 2
             continue

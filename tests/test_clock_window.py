@@ -46,8 +46,10 @@ def test_missing_edge_and_low_output_are_misses(tmp_path):
 
 def test_timestep_stop_is_recorded(tmp_path):
     write_run(tmp_path / "run", {"period_us": 5, "ga_high": ""},
-              tail="doAnalyses: TRAN:  Timestep too small; time = 3.1e-04\nTotal analysis time (seconds) = 90\n")
-    assert clock_window.judge(clock_window.read_run(tmp_path / "run")) == ["timestep too small"]
+              tail="doAnalyses: TRAN:  Timestep too small; time = 3.1e-04, timestep = 6.25e-20: trouble with node \"vin\"\nTotal analysis time (seconds) = 90\n")
+    run = clock_window.read_run(tmp_path / "run")
+    assert clock_window.judge(run) == ["timestep too small at 310 us"]
+    assert run["stop_time"] == pytest.approx(3.1e-4)
 
 
 def test_window_known_answer():
