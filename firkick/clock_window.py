@@ -98,6 +98,7 @@ def judge(run):
         if run["stop_time"] is not None:
             return [f"{run['stop']} at {run['stop_time'] * 1e6:.0f} us"]
         return [run["stop"]]
+
     # Report a driver that never lifted GA as stalled, with its output alone, because its
     # edges and change figures then time noise crossings.
     ga_high = run["figures"].get("ga_high")
