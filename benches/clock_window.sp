@@ -56,11 +56,8 @@ let t_start = clk_delay + period_count * period
 let half_period = period / 2
 let t_middle = t_start + half_period
 let t_end = t_start + period
-let t_before = t_start - period
 let t_start_guard = t_start - 1e-6
 let t_middle_guard = t_middle - 1e-6
-let t_middle_window = t_middle - 2e-6
-let t_end_window = t_end - 2e-6
 
 * Preset every edge to -1 because a failed measure keeps the value that its name held.
 let t_clk_rise = -1
