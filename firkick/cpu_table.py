@@ -30,12 +30,13 @@ def run_seconds(log):
 def collect(runs):
     """Runs and CPU seconds for each configuration and testbench, faults apart from rows.
 
-    A run's log is CONFIG/spec/BENCH/RUN/run.log, and a fault's copy keeps the same layout
-    below CONFIG/faults/FAULT.
+    A deck's run logs to CONFIG/spec/BENCH/RUN/run.log and a command's to command.log there, and
+    a fault's copy keeps the same layout below CONFIG/faults/FAULT.
     """
     runs = Path(runs)
     totals = {}
-    for log in sorted(runs.glob("*/**/spec/*/*/run.log")):
+    logs = sorted([*runs.glob("*/**/spec/*/*/run.log"), *runs.glob("*/**/spec/*/*/command.log")])
+    for log in logs:
         parts = log.relative_to(runs).parts
         config, bench = parts[0], parts[-3]
         group = "faults" if "faults" in parts[1:-4] else "rows"

@@ -5,8 +5,8 @@ import pytest
 from firkick import cpu_table
 from firkick.waveform import MeasurementError
 
-def write_log(root, path, text):
-    log = root / path / "run.log"
+def write_log(root, path, text, name="run.log"):
+    log = root / path / name
     log.parent.mkdir(parents=True)
     log.write_text(text)
 
@@ -19,6 +19,15 @@ def test_cpu_minutes_summed_by_testbench(tmp_path):
     lines = cpu_table.table(totals)
     assert "| firkick | rows | startup | 2 | 8.0 |" in lines
     assert lines[-1] == "| all | | | 3 | 8.1 |"
+
+def test_command_testbench_counted_from_its_log(tmp_path):
+    write_log(tmp_path, "firkick/spec/model/typical_vdd_0.3", "pce_best = 37.8\ncpu_seconds = 540.0\n",
+              name="command.log")
+    write_log(tmp_path, "firkick/spec/startup/typical_temp_27", "cpu_seconds = 420.0\n")
+    totals = cpu_table.collect(tmp_path)
+    assert totals[("firkick", "rows", "model")] == (1, 540.0)
+    assert totals[("firkick", "rows", "startup")] == (1, 420.0)
+
 
 def test_fault_runs_counted_apart(tmp_path):
     write_log(tmp_path, "firkick/spec/spread/typical", "cpu_seconds = 90.0\n")
