@@ -256,7 +256,8 @@ present testbench at typical, 100 kHz (``signoff sim crossings/firkick_clock_win
 clock_window --corner typical --at clk_period=10u``) gives 0.790293 V at 1 ms against 0.790294 V
 in the first run, and every clock row within 0.2 ns and 0.04 fC of it, in 7.4 CPU-minutes.
 
-CPU minutes are ngspice's analysis time of each run, on a machine shared with other work. A run
+The CPU minutes are ngspice's analysis time of each run, which counts wall time, on a machine
+shared with other work, so they bound the CPU time from above. A run
 costs 3.8 to 5.4 CPU-minutes at 50 kHz, 6.7 to 9.0 at 100 kHz and 13.0 to 15.6 at 200 kHz (a
 run that stalls costs about 4), and the 30 runs that completed in the first run took 236
 CPU-minutes in all.

@@ -134,6 +134,26 @@ Timestep too small at level-shifter flips
    step control ignored them and the run stopped. The testbenches of the whole circuit set
    ``chgtol=1e-15``, and the sign-off's own options ``chgtol=1e-16``.
 
+The clock driver stalls at 200 kHz at ss, 0 C
+   At slow_cold and at ss 0 C with bcs passives, with a 2.5 us half period, GA never rises and
+   the output is 12 and 15 mV at 1 ms (``make clock-window``). A 150 us run at slow_cold,
+   200 kHz, with the driver's nodes saved, showed the doubled rail at 0.17 V at 20 us, 0.34 V at
+   60 us and 0.39 V (1.3 VIN) at 140 us, against about 1.67 VIN in normal running, and the
+   sequence held with PH1 and GB high, so PH2 was never asked for. The doubled rail is too low at
+   this clock rate. Why the doubler falls short was not traced. No change is made to the driver,
+   because 200 kHz also leaves the input switch no refill time. An on-chip clock must keep a half
+   period of 5.0 us or more at the ss points (about 4.4 us, interpolated).
+
+The window testbench stops at fs 70 C with 0.5 us clock edges
+   Every fs 70 C run of the first clock-window testbench stopped with a timestep too small at
+   VIN, at 445, 377, 527 and 30 us at 50, 70, 140 and 200 kHz. Rounding the clock's supply draw
+   did not help. Driving CLK through 1 kOhm (kept) let the 70 and 100 kHz runs complete, while 50,
+   140 and 200 kHz still stopped at 165, 62 and 85 us. Taking the clock's level from the
+   generator in place of VIN did not help, and 0.1 us edges ran 200 us at 200 kHz with no stop.
+   A 40 us run with the driver's nodes saved stopped 0.15 us into a rising CLK edge, during the
+   flip of the CLK level shifter. Whether the level shifter really rings on a slow edge, or only
+   the step control fails, is open, and the three fs 70 C points stay listed as incomplete.
+
 Ready detector
 --------------
 
@@ -290,6 +310,14 @@ The odd switch run went below zero at fast_hot
    difference went below zero within 20 us, and the slope fit returned a drop of -0.98 V, which
    its range refused. P2A is now held by a source in that run.
 
+The fitted model does not start at slow_cold below 0.27 V
+   With the gate drive and the odd switch's subthreshold slope fitted at Vin 0.30 V, the model's
+   Vin sweep (``make model-sweeps``) at slow_cold leaves OUT at -62 mV below 0.27 V, where the
+   earlier fit gave 0.41 to 0.58 V. A node below VSS shows that the leakage terms act with no
+   charge to move, which no circuit does, so the model is not used at slow_cold below 0.30 V. No
+   transistor run was made there, so whether the circuit starts at slow_cold and 0.25 V is not
+   known.
+
 Testbenches
 -----------
 
@@ -381,6 +409,10 @@ The small configurations ran beside the rows, and the fault tail left seven core
      stays listed with both figures. The lever not yet taken is a 100 ns largest step in the
      startup testbench (6 % of each startup run, the note below), which needs the crossings,
      mismatch samples and fault copies rerun before it can be kept.
+   - Then the clock testbench started from each corner's state, the efficiency fault moved to
+     ``model_blocks``, and every configuration started at once, the small ones at the lowest
+     priority (the notes below). A clean-clone ``.ci/run`` of revision efb16cd took 26.7 minutes
+     and 192 CPU-minutes, against 245 CPU-minutes for revision 6bbdf8e on this machine.
 
 Looser steps and tolerances, tried again
    On the first 100 us of the startup testbench at typical (8 580 time points and 37 s on an

@@ -3,7 +3,8 @@ Design review
 
 The plan of Firkick was reviewed before any circuit was drawn, and again later on the port table
 and the detector rows (R and P). The first whole circuit was reviewed on its schematic at the
-three corners (C). Each row below gives the failing case that was shown, its severity, the fix
+three corners (C), and the drawn core and the model on the core with the booster and the pump
+drawn (D). Each row below gives the failing case that was shown, its severity, the fix
 that the design carries, and the test or run that covers it. A result marked open has no run yet.
 Every result comes from one clean-clone run of ``.ci/run`` on this revision, with the booster and
 the pump extracted and the clock driver and the detector on their schematics, except where a row
@@ -93,7 +94,7 @@ and ``input_switch`` testbenches at the three corners on the schematic.
      - The runs that CI needs were never counted.
      - moderate
      - One startup run is timed, and runs are planned to end within 30 minutes on 8 cores.
-     - Timing in the README. Met in one run and not in the next: .ci/run took 28.0 minutes on 8 cores on a clean clone of revision 6d609ce (the whole circuit's rows 20.8 minutes, its faults 6.7), and 31.0 minutes on 1ff62c1, which changed only documents (22.6 and 7.9), listed in signoff/pending. One startup run on the extracted core takes about 7 minutes of one loaded core with the 50 ns step, the first planted fault reruns only the spread row, and the configurations other than the whole circuit's run at the lowest priority in the cores that it leaves idle (Design notes, section Testbenches).
+     - Timing in the README. Met: a clean-clone .ci/run of revision efb16cd took 26.7 minutes on 8 cores and 192 CPU-minutes (the whole circuit's rows 23.2 minutes, its faults 2.0), with the CPU minutes of each testbench (see D1).
    * - R11
      - The slow_cold budget assumed that every switch drop doubles.
      - moderate
@@ -167,7 +168,7 @@ and ``input_switch`` testbenches at the three corners on the schematic.
        real clock driver, booster, pump and detector with the 1 kOhm generator and OUT held at five
        levels, with the phase change and the window read from the same run. The same command
        runs the whole circuit for 1 ms beside it.
-     - ``model_agreement`` at every corner: 20.1 mV at typical, 0.2 mV at slow_cold and 4.5 mV at fast_hot against at most 30 mV (clean-clone CI run, ``model`` testbench, extracted booster and pump).
+     - ``model_agreement`` at every corner: 1.4 mV at typical, 5.7 mV at slow_cold and 6.7 mV at fast_hot against at most 30 mV (clean-clone CI run of revision efb16cd, ``model`` testbench, extracted booster and pump), and 20.1 mV at typical before the fit of D3.
    * - C6
      - A probe by hierarchical name on a net that the extracted netlist names otherwise makes a
        new, floating node, and a row read there passes on nothing.
@@ -202,3 +203,65 @@ and ``input_switch`` testbenches at the three corners on the schematic.
      - ``substrate_current`` at every corner and ``fast_hot_own_supply_substrate`` bound the
        mean substrate current at 10 nA, and the crossings (``make crossings``) run the startup
        testbench to the end at every crossing. Met: at most 1.74 nA over the nine points and at Vin 0.40 V.
+   * - D1
+     - A clean-clone ``.ci/run`` of the reviewed revision took 38 min 49 s on 8 cores
+       (288 CPU-minutes), over its 30-minute aim: the whole circuit's rows 29.6 minutes, and its
+       two faults 8.4 minutes after them, most of it the efficiency fault's rerun of the
+       ``model`` testbench with its 1 ms transistor run.
+     - serious
+     - The efficiency fault now reruns ``model_blocks``, the ``model`` testbench without its
+       transistor run, through the project row ``pce_best_load_blocks`` (at least 15 % at
+       typical). The clock testbench starts from each corner's state 95 us into the start-up
+       and runs 20 us in place of 115 us. Every testbench in CI prints its CPU seconds, and
+       ``make cpu-table`` sums them.
+     - CPU time and timing in the README, from a clean-clone ``.ci/run`` of revision efb16cd with
+       an empty HOME. Met: 26.7 minutes on 8 cores and 192 CPU-minutes in all, against 245
+       CPU-minutes for revision 6bbdf8e measured the same way on this machine, with no row that
+       CI ran before removed. The efficiency fault is caught on ``model_blocks`` (8.3 %) in about
+       2 minutes, and the clock testbench's figures moved by no more than 0.2 ns and 0.5 % against
+       the start from a discharged output (Design notes, section Testbenches).
+   * - D2
+     - The sign-off target started the other configurations once signoff's run folder of
+       ``input_switch`` or of the faults appeared, an order that signoff does not promise.
+     - moderate
+     - Every configuration starts at once. The whole circuit's takes the cores at the normal
+       priority, the two drawn cells run beside it on one core, and the clock rows, the skewed
+       corners and the detector's crossing run at the lowest priority, so they take only the
+       cores that the whole circuit leaves idle. Nothing in ``build/signoff`` is read during a
+       run.
+     - The same run. Met: every configuration ended within the whole circuit's run, whose rows
+       took 23.2 minutes and its faults 2.0 minutes after them.
+   * - D3
+     - The model missed the transistors by 20.1 mV at 1 ms at typical while it agreed within
+       0.2 mV at slow_cold, and the fit gave the output switch a drop of 0.4 mV and a time
+       constant of 2.4 ns. A 1 ms figure alone cannot show a fit whose errors cancel.
+     - moderate
+     - The ``model`` testbench prints the model against the transistors at 0.2 and 0.5 ms and
+       the time to 0.55 V from both. The compensating terms were the output switch's gate drive,
+       which ends each transfer about 0.1 V above OUT early in the start-up, and the odd
+       switch's subthreshold tail, which still moves charge near the settled output. Both are
+       now fitted from block runs and carried by the model, and the Real-number model document
+       sets each parameter beside a hand estimate.
+     - ``model_agreement`` and the project rows ``model_agreement_02ms`` and
+       ``model_agreement_05ms`` (at most 30 mV at every corner). Met: at most 6.7, 13.9 and
+       23.6 mV at 1, 0.2 and 0.5 ms (fast_hot, slow_cold and slow_cold), and 1.4, 6.3 and 9.1 mV at
+       typical (same CI run). The time to 0.55 V is 0.190 ms on transistors and 0.189 ms in the
+       model at typical, 0.485 and 0.463 ms at slow_cold, and 0.155 and 0.160 ms at fast_hot
+       (same CI run).
+   * - D5
+     - The detector's comparator runs on the leakage of an NMOS at VGS = 0, and its release at
+       the cold corners leans on a capacitor from OUT. At ss 0 C the 5 V/ms hysteresis is
+       148 mV, and with bcs passives 200 mV, where the rising threshold reads 0.506 V as mean
+       plus three sigma of 30 samples.
+     - serious
+     - Not fixed. Three attempts at a bias that does not scale with the corner, a reference
+       from OUT among them, are recorded in the design notes: the B side's gate at VSS bounds
+       the pair's current at the cold corners, and with both gates on the taps the PMOS mirror
+       leaves the pair under 60 mV near OUT = 0.30 V, so the release still lags. The detector
+       is unchanged, and ``signoff/firkick_ready_bcs.toml`` holds the crossing's rows in CI.
+     - ``bcs_ready_threshold_mismatch``, ``bcs_ready_hysteresis`` and ``bcs_ready_hysteresis_slow``
+       at ss 0 C with bcs passives, and ``ready_hysteresis_fast``. Unmet and listed: 0.507 V
+       (mean plus three sigma), 199.5 mV and 107.7 mV, and 147.7 mV at ss 0 C with wcs passives.
+       The startup testbench at that crossing (``signoff sim`` of ``crossings/firkick_crossings.toml``
+       at ss_cold_bcs) meets its READY rows, with the first crossing at 0.417 V and READY at 1 ms
+       equal to OUT.

@@ -328,9 +328,9 @@ drive follows it only in part, and at fast_hot the model trails by up to 44 mV n
 while the driver and the booster start.
 
 The transistor run at the model's best load at typical (``make pce-transistor``, the ``pce``
-testbench at 5.16 MOhm, settled, on an earlier revision of the model) gives 39.6 %, with
-146.6 nW at the generator's terminals and 58.0 nW into the load at 0.547 V, against the model's
-37.9 % at the same load then. The present fit gives 37.8 % at 5.12 MOhm.
+testbench at 5.12 MOhm, settled, extracted booster and pump) gives 39.6 %, with 147.1 nW at the
+generator's terminals and 58.2 nW into the load at 0.546 V, against the model's 37.8 % at the
+same load.
 
 The planted fault
 -----------------

@@ -50,8 +50,8 @@ schematics.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (revision 6d609ce; the later
-revisions changed only documents), that is the whole `signoff run` of each configuration in `signoff/`. The
+Every figure below comes from one clean-clone run of `.ci/run` (revision efb16cd; the later
+revisions changed only documents and the reading of command logs in `make cpu-table`), that is the whole `signoff run` of each configuration in `signoff/`. The
 column "From" says what was simulated: "whole, extracted" is the whole circuit with the
 booster and the pump extracted from their layout and the clock driver and the detector on their
 schematics; "detector" is the detector's schematic alone; "model" is the real-number model,
@@ -71,17 +71,17 @@ every row with its least, typical and greatest value.
 | Rising ready threshold at 5 V/ms, every corner | 0.32 to 0.48 V | 0.375 to 0.450 V | nine points | detector |
 | Rising ready threshold, 3 sigma of 30 samples | 0.32 to 0.48 V | 0.363 to 0.472 V | three corners | detector |
 | Spread of the unloaded output, sigma over mean, 30 samples | at most 5 % | 0.053 % | typical, 27 C | whole, extracted |
-| Model output against the transistors at 1 ms, every corner | at most 30 mV | 20.1 mV worst, 0.2 mV at slow_cold, 4.5 mV at fast_hot | typical | model and whole, extracted |
-| Efficiency at the best resistive load | at least 15 % | 37.9 % at 5.16 MOhm | typical | model |
+| Model output against the transistors at 1 ms, every corner | at most 30 mV | 6.7 mV worst, 1.4 mV at typical, 5.7 mV at slow_cold | fast_hot | model and whole, extracted |
+| Efficiency at the best resistive load | at least 15 % | 37.8 % at 5.12 MOhm | typical | model |
 | Output at 1 ms, Vin 0.25 V (stretch) | at least 0.50 V | 0.637 V | typical, 27 C | whole, extracted |
-| Efficiency at the best resistive load (stretch) | at least 25 % | 37.9 % | typical | model |
+| Efficiency at the best resistive load (stretch) | at least 25 % | 37.8 % | typical | model |
 
 At the model's best load at typical, the whole circuit settled on transistors gives 39.6 %
-(`make pce-transistor`, 146.6 nW in, 58.0 nW out at 0.547 V; whole, extracted).
+(`make pce-transistor` at 5.12 MOhm, 147.1 nW in, 58.2 nW out at 0.546 V; whole, extracted).
 
-Project rows from the design reviews, from the same run (the start-up at fast_hot's own Vin
-and the clock driver's rows are in `signoff/firkick_project.toml`, and the rows at sf and fs in
-`signoff/firkick_skew.toml`):
+Project rows from the design reviews, from the same run (the clock driver's rows are in
+`signoff/firkick_project.toml`, the rows at sf and fs in `signoff/firkick_skew.toml`, and the
+detector at ss, 0 C with bcs passives in `signoff/firkick_ready_bcs.toml`):
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
@@ -96,12 +96,16 @@ and the clock driver's rows are in `signoff/firkick_project.toml`, and the rows 
 | GA below 0.1 VIN before PH1 reaches 0.1 VIN | positive | 2.4 ns, 2.3 ns lowest of 30 samples | fast_hot | driver, booster and pump, extracted |
 | GA at the end of its window | at least 1.7 VIN | 1.774 VIN, 1.763 VIN lowest of 30 samples | fast_hot | driver, booster and pump, extracted |
 | Phase change, CLK to the rising gate | at most 2.2 us | 1.57 us | slow_cold | driver, booster and pump, extracted |
-| Charge returned to the generator per period | at most 0.1 pC | 0.033 pC | slow_cold | driver, booster and pump, extracted |
+| Charge returned to the generator per period | at most 0.1 pC | 0.033 pC, 0.0073 pC highest of 30 samples at fast_hot | slow_cold | driver, booster and pump, extracted |
 | Threshold at sf and fs, 3 sigma of 30 samples, both ramps | 0.32 to 0.48 V | 0.330 to 0.478 V | sf 0 C, sf 70 C | detector |
 | Hysteresis at sf and fs, both ramps | 30 to 100 mV | 57 to 92 mV | sf and fs, 0 to 70 C | detector |
 | Clock driver rows at sf and fs, 0 and 70 C | as above | all met, GA at 1.830 VIN or more | `signoff/firkick_skew.toml` | driver, booster and pump, extracted |
 | Booster alone, GA at the end of its window | at least 1.7 VIN | 1.785 VIN | fast_hot | booster, extracted |
 | Pump alone, output over VIN after three periods | at least 1.6 | 1.723 | slow_cold | pump, extracted |
+| Rising threshold at 5 V/ms, 3 sigma of 30 samples, ss 0 C, bcs passives | 0.32 to 0.48 V | 0.507 V | unmet, listed | detector |
+| Hysteresis at ss 0 C, bcs passives, 5 V/ms and 0.5 V/ms | 30 to 100 mV | 199.5 and 107.7 mV | unmet, listed | detector |
+| Model output against the transistors at 0.2 and 0.5 ms, every corner | at most 30 mV | 13.9 and 23.6 mV worst | slow_cold | model and whole, extracted |
+| Efficiency at the best load from the block runs alone | at least 15 % | 37.8 % | typical | model |
 
 At the crossings outside CI (`make crossings`, recorded in Corners and crossings) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
@@ -114,26 +118,41 @@ The three planted faults are caught: the gate phases of the input switches excha
 level move the unloaded output by 28 mV in the spread testbench's 0.2 ms (limit 5 mV); the
 output switch wells strapped to OUT in the pump's layout fail its LVS; and the PH1 pull-down of
 the clock driver with its gate on VIN, on under the pull-up, brings the model's efficiency at
-the best load to 8.2 % (limit 15 %; Real-number model, section The planted fault).
+the best load from the block runs alone (`pce_best_load_blocks`, testbench `model_blocks`) to
+8.3 % (limit 15 %; Real-number model, section The planted fault).
 
-`.ci/run` took 28.0 minutes on 8 cores (1682 s) in that clean-clone run, within the 30-minute
-aim, and 31.0 minutes (1862 s) in the next, on revision 1ff62c1, which changed only documents:
-there the whole circuit's rows took 22.6 minutes and its faults 7.9, the same work run about a
-tenth slower, so the aim is listed as unmet in `signoff/pending`. In the 28.0-minute run the
-setup, the unit tests and the layout took under a minute; the rows of `signoff/firkick.toml`
-20.8 minutes; and its two faults 6.7 minutes after them, most of it the
-`model` testbench's 1 ms transistor run at typical, which the efficiency fault must rerun. The
-whole circuit's runs took 153 minutes of loaded cores: the startup testbench 68 in 10 runs of
-about 6.8 minutes, the spread testbench 44 in 31 runs, the `model` testbench 22 in 3 runs of
-five simulations each, the detector 15 in 369 short runs and the idle testbench 4. The other
-four configurations start when the whole circuit's last run is handed out and run at the lowest
-priority, in the cores that it leaves idle at its end and during its faults (Makefile, target
-`signoff`). They ended before the faults did: `signoff/firkick_project.toml` (the 0.40 V
-start-up and the 33 clock runs) in 9.0 minutes, beside the skewed corners and the two drawn
-cells. The startup testbench's largest step is 50 ns and the clock testbench's 50 ns. Earlier
-clean-clone runs, with the small configurations beside the whole circuit's rows, took 32.8 and
-35.5 minutes, and with a 30 ns startup step 40.9 and 36.5 (Design notes, section Testbenches).
-The time of one run varies by about 10 % between runs on this machine.
+`.ci/run` took 26.7 minutes on 8 cores (1603 s) in that clean-clone run, with an empty HOME, and
+192 CPU-minutes in all (user and system time of `.ci/run` and everything it started). The same
+measure of revision 6bbdf8e on this machine gave 245 CPU-minutes, taken while other work ran
+beside it, so its wall time (60.1 minutes) says nothing. The CPU went down because the clock
+testbench starts from each corner's state 95 us into the start-up (Design notes, section
+Testbenches), and the efficiency fault reruns the `model_blocks` testbench, about 2 minutes, in
+place of the whole `model` testbench with its 1 ms transistor run. Every configuration starts at
+once (Makefile, target `signoff`): the whole circuit's on the 8 cores, the two drawn cells beside
+it on one, and the clock rows, the skewed corners and the detector's crossing at the lowest
+priority, so they take only the cores that the whole circuit leaves idle near its end. The
+schedule reads nothing that signoff writes. The whole circuit's rows took 23.2 minutes and its
+two faults 2.0 minutes after them. The time of one run varies by about 10 % between runs on
+this machine.
+
+Every testbench in CI prints its own CPU seconds (`cpu_seconds`, from `benches/cpu_time.inc`,
+or the `model` command's own count of the runs it waited for), and `make cpu-table`, which CI
+runs, sums them. In the run above the simulations took 188.9 CPU-minutes:
+
+| Configuration | Testbench | Runs | CPU minutes |
+|---|---|---|---|
+| `firkick` | `startup` | 11 | 77.4 |
+| `firkick` | `spread` | 31 | 44.1 |
+| `firkick` | `model` | 3 | 26.8 |
+| `firkick` | `detector` | 369 | 15.5 |
+| `firkick` | `idle` | 1 | 4.5 |
+| `firkick` | `model_blocks` | 1 | 2.0 |
+| `firkick` | `input_switch` | 1 | 0.0 |
+| `firkick`, faults | `model_blocks` and `spread` | 2 | 3.3 |
+| `firkick_project` | `clock` | 33 | 5.7 |
+| `firkick_skew` | `detector` and `clock` | 190 | 8.3 |
+| `firkick_ready_bcs` | `detector` | 31 | 1.2 |
+| `firkick_booster`, `firkick_pump` | `booster_block`, `pump_block` | 6 | 0.0 |
 
 ![Start-up at typical](doc/startup_typical.png)
 
@@ -194,6 +213,7 @@ The longer records run outside CI, each as a make target:
 | `make cpu-table` | the CPU minutes of each testbench in the last `make test` run, from the `cpu_seconds` that every run prints (CI runs it too) |
 | `make budget` | the terms of the output equation at the three corners |
 | `make crossings` | each block's shortest testbench and the startup testbench at the crossings of process, supply, temperature and passives |
+| `make clock-window` | the whole circuit with an external clock of 50 to 200 kHz at seven points, for the window of clock periods that an on-chip oscillator must hold (about 240 CPU-minutes) |
 | `make startup-mismatch` | 10 mismatch samples of the startup testbench at slow_cold, 0 C |
 | `make pictures` | the PNG of each drawn cell in `doc/` |
 | `make model-params` | the `model` testbench at the three corners, leaving each corner's fitted parameters in `build/model/` |
