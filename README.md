@@ -137,7 +137,8 @@ this machine.
 
 Every testbench in CI prints its own CPU seconds (`cpu_seconds`, from `benches/cpu_time.inc`,
 or the `model` command's own count of the runs it waited for), and `make cpu-table`, which CI
-runs, sums them. In the run above the simulations took 188.9 CPU-minutes:
+runs, sums them. Read from the logs of the run above, the simulations took 188.9 CPU-minutes
+(DRC, LVS, extraction, the post-processing and signoff itself are not in it):
 
 | Configuration | Testbench | Runs | CPU minutes |
 |---|---|---|---|
