@@ -230,4 +230,4 @@ The longer records run outside CI, each as a make target:
 - `doc/design_review.rst`, the review of the plan and the test or run that covers each finding.
 - `doc/error_budget.rst`, the terms of the Dickson output equation at the three corners.
 - `doc/design_notes.rst`, the design failures met so far, with their causes and fixes.
-- `doc/corners.rst`, the crossings of the corners and the start-up under mismatch.
+- `doc/corners.rst`, the crossings of the corners, the start-up under mismatch, and the window of clock periods.
