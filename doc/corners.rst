@@ -136,7 +136,10 @@ capacitors slow the detector's divider and mirror, whose hysteresis on both ramp
 100 mV, and they lower the charge that the pump alone moves in three periods. The whole circuit
 there still reaches 0.681 V at 1 ms. These misses are listed in ``signoff/pending``. The ss 0 C
 hysteresis on the 5 V/ms ramp misses at slow_cold too (148 mV), and its attempts are recorded
-in the design notes.
+in the design notes. So are three attempts at the pump-alone row (a wider output switch, a
+longer RA, larger second-stage capacitors; none kept) and the finding that the pump-alone
+testbench starts from a leakage rest state of 0.19 to 0.28 V on every node, which moves its
+figure by up to 0.2 VIN with no change of circuit (Design notes, section Pump).
 
 Start-up under mismatch
 -----------------------

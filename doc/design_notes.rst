@@ -64,6 +64,56 @@ The extraction carries no n-well junction
    edge. Every testbench post checks that each hierarchical name in its netlist reaches a net
    that exists, because ngspice makes a floating node of one that does not.
 
+The pump-alone testbench starts from a leakage rest state
+   ``benches/pump_block.sp`` starts from ngspice's operating point with the generator already
+   at VIN and every phase and gate low. There leakage rests OUT and every pump node near one
+   level: 0.278 V at typical, 0.239 V at slow_cold and 0.240 V at ss 0 C with bcs passives, not
+   the discharged output that the testbench names. The level hangs on femtoampere balances.
+   With a 120 um output switch drawn, the extracted pump rested at 0.190 V where the same
+   devices with the junction perimeter of the four outer fingers taken as 10.68 um in place of
+   15.68 um rested at 0.245 V, and the gain after three periods moved from 1.636 to 1.447 VIN
+   with no change of circuit. From one common start the wider switch always gains: 1.539 and
+   1.632 VIN for 80 and 120 um from 0.245 V, 1.321 and 1.447 from 0.190 V (ss 0 C, bcs passives,
+   extracted, ``ngspice`` on the configured deck with ``.ic`` on OUT, P1 and P2). At slow_cold
+   the present pump gives 1.736 from 0.245 V and 1.602 from 0.190 V, so the ``pump_block_gain``
+   row there passes by its rest level as much as by its switches. From a discharged output
+   (OUT at 0 V, P1 and P2 at VIN) the output switch barely conducts at VSG = 0.22 V, and OUT
+   reaches only 0.105 V in three periods at ss 0 C with bcs passives, for either width. The
+   testbench is unchanged, because a defined start changes what its row measures; the fault is
+   listed.
+
+Record of attempts at the pump-alone gain at ss 0 C with bcs passives
+   At the crossing of ss, 0 C and bcs passives the pump alone gives 1.518 VIN after three
+   periods (extracted) against the project's bar of 1.6. The bcs passives cost it from two
+   sides: the capacitors are 0.9 times typical, so each transfer moves OUT less, and rhigh is
+   1020 against 1700 Ohm a square, so RA throttles the odd switch's backward current less. At
+   ss 0 C with wcs passives the same pump gives 1.723; with bcs resistors and wcs capacitors
+   1.677, with wcs resistors and bcs capacitors 1.598 (extracted). Each attempt below is the
+   ``pump_block`` testbench of ``crossings/firkick_crossings.toml`` at ss_cold_bcs, with the
+   whole circuit's startup testbench at typical and slow_cold (0, 27 and 70 C) and at
+   ss_cold_bcs beside it, on the schematic (``signoff sim --schematic``), against 1.542 for the
+   present pump's schematic.
+
+   1. Output switches M3A and M3B 120 um in place of 80 um: 1.633 on the schematic (1.630 with
+      16 fingers of 7.5 um in place of 24 of 5 um). The whole circuit gives 0.4 mV less at
+      slow_cold 0 C and 5 mV less at typical at 1 ms, and reaches 0.55 V at slow_cold 0 C in
+      0.401 ms against 0.466 ms. Drawn with 7.5 um fingers (DRC and
+      LVS clean), the extracted pump gave 1.447 at ss_cold_bcs and 1.643 at slow_cold, because
+      its rest level fell from 0.240 to 0.190 V (previous note). Not kept.
+   2. RA 80 um long in place of 40 um (about 2.6 MOhm): 1.628 on the schematic. The whole
+      circuit gives from 1.4 mV more to 6.4 mV less at 1 ms and reaches 0.55 V at typical in
+      0.196 ms against 0.190 ms. Not drawn, and not kept: it costs more at 1 ms than the first
+      attempt for a smaller gain here.
+   3. Second-stage capacitors C2A and C2B 6 pF (63.2 um square) in place of 5 pF: 1.670 on the
+      schematic, and the whole circuit gains 4.6 to 12.7 mV at 1 ms everywhere. It adds 1 330 um2
+      of MIM and widens the pump by 11 um and heightens it by 5.5 um (2 300 um2 more than its
+      17 102 um2 bounding box), against the plan's core budget of 0.035 mm2, where the MIM
+      already takes about 26 800 um2. Its 0.07 VIN over the bar is a third of what the
+      testbench's rest level alone moves the figure. Not kept.
+
+   The row stays listed with 1.518 on the drawn pump. The whole circuit at that crossing meets
+   every start-up row (0.681 V at 1 ms, extracted, ``make crossings``).
+
 Clock driver and booster
 ------------------------
 

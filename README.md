@@ -109,7 +109,9 @@ detector at ss, 0 C with bcs passives in `signoff/firkick_ready_bcs.toml`):
 
 At the crossings outside CI (`make crossings`, recorded in Corners and crossings) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
-row at ss, 0 C with bcs passives, both listed in `signoff/pending`. Ten mismatch samples of the
+row at ss, 0 C with bcs passives, both listed in `signoff/pending` with their attempts. The
+pump-alone testbench starts from a leakage rest state rather than a discharged output, which
+moves its figure with no change of circuit; that fault is listed too. Ten mismatch samples of the
 start-up at slow_cold give 0.700 V at 1 ms at worst. Those runs were made with the earlier
 options of the startup testbench (20 ns largest step, charge tolerance 1e-16); its startup runs
 were made again with the present ones, 50 ns and 1e-15, and moved by less than 1 mV.
