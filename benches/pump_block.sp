@@ -1,8 +1,12 @@
-Pump block, three clock periods from a discharged output
+Pump block, three clock periods from the pump's rest state
 
 .param vin={vdd}
 
 * generator, already up
+* The run starts from the operating point, where leakage holds OUT and every pump node at
+* 0.77 to 0.99 VIN over the corners: a clock that starts after the generator has rested.
+* That level hangs on femtoampere balances, so the gain moves with it (Design notes,
+* section Pump).
 vgen gen 0 {vin}
 rgen gen vin 1k
 

@@ -138,8 +138,8 @@ there still reaches 0.681 V at 1 ms. These misses are listed in ``signoff/pendin
 hysteresis on the 5 V/ms ramp misses at slow_cold too (148 mV), and its attempts are recorded
 in the design notes. So are three attempts at the pump-alone row (a wider output switch, a
 longer RA, larger second-stage capacitors; none kept) and the finding that the pump-alone
-testbench starts from a leakage rest state of 0.19 to 0.28 V on every node, which moves its
-figure by up to 0.2 VIN with no change of circuit (Design notes, section Pump).
+testbench starts from a leakage rest state of every node, at 0.77 to 0.99 VIN, which moves its
+figure by up to 0.2 VIN with femtoampere changes of leakage (Design notes, section Pump).
 
 Start-up under mismatch
 -----------------------

@@ -67,8 +67,9 @@ The extraction carries no n-well junction
 The pump-alone testbench starts from a leakage rest state
    ``benches/pump_block.sp`` starts from ngspice's operating point with the generator already
    at VIN and every phase and gate low. There leakage rests OUT and every pump node near one
-   level: 0.278 V at typical, 0.239 V at slow_cold and 0.240 V at ss 0 C with bcs passives, not
-   the discharged output that the testbench names. The level hangs on femtoampere balances.
+   level: 0.278 V at typical, 0.239 V at slow_cold, 0.345 V at fast_hot with Vin 0.40 V, and
+   0.231 to 0.297 V at the crossings (0.240 V at ss 0 C with bcs passives), not the discharged
+   output that the testbench and its rows named. The level hangs on femtoampere balances.
    With a 120 um output switch drawn, the extracted pump rested at 0.190 V where the same
    devices with the junction perimeter of the four outer fingers taken as 10.68 um in place of
    15.68 um rested at 0.245 V, and the gain after three periods moved from 1.636 to 1.447 VIN
@@ -79,8 +80,11 @@ The pump-alone testbench starts from a leakage rest state
    row there passes by its rest level as much as by its switches. From a discharged output
    (OUT at 0 V, P1 and P2 at VIN) the output switch barely conducts at VSG = 0.22 V, and OUT
    reaches only 0.105 V in three periods at ss 0 C with bcs passives, for either width. The
-   testbench is unchanged, because a defined start changes what its row measures; the fault is
-   listed.
+   testbench keeps its start, because it is a real case (a clock that starts after the generator
+   has rested at VIN) and a defined start would change what its rows measure; its title and both
+   rows' descriptions now name the rest state in place of a discharged output. A margin of
+   ``pump_block_gain`` or ``crossing_pump_block_gain`` under about 0.2 VIN is read against this
+   note.
 
 Record of attempts at the pump-alone gain at ss 0 C with bcs passives
    At the crossing of ss, 0 C and bcs passives the pump alone gives 1.518 VIN after three

@@ -51,7 +51,9 @@ schematics.
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (revision efb16cd; the later
-revisions changed only documents and the reading of command logs in `make cpu-table`), that is the whole `signoff run` of each configuration in `signoff/`. The
+revisions changed only documents, the reading of command logs in `make cpu-table` and the
+descriptions of the pump-alone rows, and a clean-clone run of revision 4abc2c9 gave the same
+figure for every row), that is the whole `signoff run` of each configuration in `signoff/`. The
 column "From" says what was simulated: "whole, extracted" is the whole circuit with the
 booster and the pump extracted from their layout and the clock driver and the detector on their
 schematics; "detector" is the detector's schematic alone; "model" is the real-number model,
@@ -110,8 +112,9 @@ detector at ss, 0 C with bcs passives in `signoff/firkick_ready_bcs.toml`):
 At the crossings outside CI (`make crossings`, recorded in Corners and crossings) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
 row at ss, 0 C with bcs passives, both listed in `signoff/pending` with their attempts. The
-pump-alone testbench starts from a leakage rest state rather than a discharged output, which
-moves its figure with no change of circuit; that fault is listed too. Ten mismatch samples of the
+pump-alone testbench starts from the pump's rest state with the generator up, where leakage
+holds every node at 0.77 to 0.99 VIN; that level moves its figure by up to 0.2 VIN with
+femtoampere changes of leakage (Design notes, section Pump). Ten mismatch samples of the
 start-up at slow_cold give 0.700 V at 1 ms at worst. Those runs were made with the earlier
 options of the startup testbench (20 ns largest step, charge tolerance 1e-16); its startup runs
 were made again with the present ones, 50 ns and 1e-15, and moved by less than 1 mV.
