@@ -323,12 +323,12 @@ The longest period is given in the same way.
      - 3.57 (fails at 2.50)
      - 20.0 or more (longest measured)
    * - slow_cold
-     - 50, 70, 100
+     - 40, 50, 70, 100
      - 5.00 (fails at 3.57)
-     - 20.0 or more (longest measured)
+     - 25.0 or more (longest measured)
    * - fast_hot
-     - 50, 70, 100, 140
-     - 3.57 (fails at 2.50)
+     - 50, 70, 100, 140, 160
+     - 3.125 (fails at 2.50)
      - 20.0 or more (longest measured)
    * - ss_cold_bcs
      - 50, 70, 100
@@ -384,3 +384,19 @@ returned).
 Over the seven points, every row holds from 50 to 100 kHz, that is a half period of 5.0 us or
 more and a period of 20 us or less, with fs_hot's output at 1 ms measured only at 70 and 100
 kHz.
+
+Two runs were added where the oscillator's range of periods is decided, the longest period at
+slow_cold and the shortest half period at fast_hot. They use the present testbench, ``signoff sim
+crossings/firkick_clock_window.toml clock_window --corner slow_cold --at clk_period=25u`` and
+``--corner fast_hot --at clk_period=6.25u``, on revision 1b7d050, and their rows are read from the
+run logs (the table script reads only the five periods of the sweep). Every row holds in both.
+
+.. csv-table::
+   :header: "Point", "kHz", "vout_1ms (V)", "margin_ga (us)", "margin_gb (us)", "margin_gb_off (us)", "margin_ga_on (us)", "ga_high (VIN)", "change_to_phase1 (us)", "change_to_phase2 (us)", "refill_left_phase1 (us)", "refill_left_phase2 (us)", "q_back (pC)"
+
+   slow_cold, 40, 0.655, 0.015, 0.335, 0.014, 0.330, 1.884, 1.545, 1.710, 8.455, 8.290, 0.0334
+   fast_hot, 160, 0.789, 0.005, 0.077, 0.004, 0.061, 1.795, 0.055, 0.342, 0.570, 0.283, 0.0074
+
+So the window at slow_cold reaches a period of 25 us or more (output 0.655 V at 1 ms), and at
+fast_hot a half period of 3.125 us or less holds, with 0.28 us of refill time left. The window
+table above includes both runs.

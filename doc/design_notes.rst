@@ -524,6 +524,18 @@ The clock testbench ran 115 us from a discharged output in every run
    discharged start, because the 50 pF output holds the nominal charge of the state, and this
    moves no row's figure by more than those amounts.
 
+No solver setting makes the whole circuit cheaper
+   The self-clocked rows add whole-circuit runs to CI, so the per-run cost was tried once more
+   on the startup testbench at typical (extracted booster and pump), in pairs of hand runs of
+   its configured deck to 0.25 ms, each pair side by side on the same machine. KLU in place of the default sparse
+   solver gave the same output within 0.1 mV and took 131 s of CPU against 127 s, so it saves
+   nothing on this circuit. A largest step of 200 ns in place of 50 ns cut the points by 13 %
+   and the CPU by 6 %. A relative tolerance of 2e-4 in place of 1e-4 cut the CPU by 23 % and
+   moved the output by 0.17 mV at most, but the startup testbench then stopped with a timestep
+   too small at the odd switch's PNP at slow_cold, at 0 C after 421 us and at 70 C after
+   170 us (``signoff sim`` of a copy of the testbench at slow_cold), as 3e-4 already did at typical after 155 us. None is
+   used, and the decks keep their options.
+
 Tools
 -----
 
