@@ -155,3 +155,46 @@ datasheet-plots: venv
 
 clean:
 	rm -rf build
+
+# Self-clocked mode
+# The start-up and idle rows at typical run in CI from signoff/firkick_self_clocked_startup.toml.
+# The runs at slow_cold and fast_hot and the slow ramps are records outside CI.
+SELF_CLOCKED := signoff/firkick_self_clocked_startup.toml
+SELF_CLOCKED_RECORDS := crossings/firkick_self_clocked_records.toml
+SELF_CLOCKED_JOBS ?= 3
+
+.PHONY: startup-self-clocked self-clocked-records self-clocked-ramps-1ms self-clocked-ramps-10ms self-clocked-plots
+
+# self-clocked start-up at typical, about 8 CPU-minutes
+startup-self-clocked: venv layout
+	signoff sim $(SELF_CLOCKED) startup_self_clocked --corner typical --at temp=27 --at vdd=0.3 \
+	    --out build/startup_self_clocked
+
+# self-clocked start-up at slow_cold, 0 C and fast_hot, 70 C, about 16 CPU-minutes
+self-clocked-records: venv layout
+	signoff sim -j $(SELF_CLOCKED_JOBS) $(SELF_CLOCKED_RECORDS) startup_self_clocked \
+	    --out build/self_clocked_records
+
+# oscillator start-up on generator ramps of 1 ms and 10 ms at the three corners
+# A 10 ms run takes about 75 CPU-minutes, so the two lengths are separate targets.
+self-clocked-ramps-1ms: venv layout
+	nice -n 10 signoff sim -j $(SELF_CLOCKED_JOBS) $(SELF_CLOCKED_RECORDS) oscillator_ramp \
+	    --at ramp_time=1m --out build/self_clocked_ramp_1ms
+
+self-clocked-ramps-10ms: venv layout
+	nice -n 10 signoff sim -j $(SELF_CLOCKED_JOBS) $(SELF_CLOCKED_RECORDS) oscillator_ramp \
+	    --at ramp_time=10m --out build/self_clocked_ramp_10ms
+
+# the start-up plot from the last make test and make self-clocked-records, and the window plot
+# from the oscillator's runs at the points of the window
+SELF_CLOCKED_RUNS = $(wildcard build/signoff/firkick_self_clocked_startup/spec/startup_self_clocked/typical_*/startup.txt) \
+    $(wildcard build/self_clocked_records/spec/startup_self_clocked/*/startup.txt)
+OSCILLATOR_VALUES ?= build/signoff/firkick_oscillator/spec/values.csv
+OSCILLATOR_HALF_PERIOD_ROW ?= oscillator_half_period
+OSCILLATOR_PERIOD_ROW ?= oscillator_period
+
+self-clocked-plots: venv
+	$(PYTHON) -m firkick.self_clocked_plots startup $(SELF_CLOCKED_RUNS) --output doc/self_clocked_startup.png
+	$(PYTHON) -m firkick.self_clocked_plots window --values $(OSCILLATOR_VALUES) \
+	    --half-period-row $(OSCILLATOR_HALF_PERIOD_ROW) --period-row $(OSCILLATOR_PERIOD_ROW) \
+	    --output doc/self_clocked_window.png
