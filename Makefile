@@ -189,12 +189,12 @@ self-clocked-ramps-10ms: venv layout
 # from the oscillator's runs at the points of the window
 SELF_CLOCKED_RUNS = $(wildcard build/signoff/firkick_self_clocked_startup/spec/startup_self_clocked/typical_*/startup.txt) \
     $(wildcard build/self_clocked_records/spec/startup_self_clocked/*/startup.txt)
-OSCILLATOR_VALUES ?= build/signoff/firkick_oscillator/spec/values.csv
-OSCILLATOR_HALF_PERIOD_ROW ?= oscillator_half_period
-OSCILLATOR_PERIOD_ROW ?= oscillator_period
+OSCILLATOR_VALUES ?= build/signoff/firkick_self_clocked/spec/values.csv build/signoff/firkick_self_clocked_skew/spec/values.csv
+OSCILLATOR_HALF_PERIOD_ROWS ?= osc_half_period skew_osc_half_period
+OSCILLATOR_PERIOD_ROWS ?= osc_period skew_osc_period
 
 self-clocked-plots: venv
 	$(PYTHON) -m firkick.self_clocked_plots startup $(SELF_CLOCKED_RUNS) --output doc/self_clocked_startup.png
 	$(PYTHON) -m firkick.self_clocked_plots window --values $(OSCILLATOR_VALUES) \
-	    --half-period-row $(OSCILLATOR_HALF_PERIOD_ROW) --period-row $(OSCILLATOR_PERIOD_ROW) \
+	    --half-period-rows $(OSCILLATOR_HALF_PERIOD_ROWS) --period-rows $(OSCILLATOR_PERIOD_ROWS) \
 	    --output doc/self_clocked_window.png

@@ -65,9 +65,13 @@ def read_window(path):
     return window
 
 
-def read_oscillator(paths, half_period_row, period_row):
+def read_oscillator(paths, half_period_rows, period_rows):
     """Worst oscillator figures of each point from signoff's values.csv files: the shortest half
-    period and the longest period, in us, over the runs at the point's own temperature."""
+    period and the longest period, in us, over the runs at the point's own temperature.
+
+    A row is read when its name begins with one of the given names, so that the rows of each
+    corner (osc_period_typical, osc_period_slow_cold) are read together.
+    """
     figures = {}
     for path in map(Path, paths):
         if not path.is_file():
@@ -77,7 +81,8 @@ def read_oscillator(paths, half_period_row, period_row):
             if not {"row", "where", "value"} <= set(reader.fieldnames or ()):
                 raise MeasurementError(f"{path}: not a values.csv of signoff")
             for record in reader:
-                if record["row"] not in (half_period_row, period_row):
+                is_half = record["row"].startswith(tuple(half_period_rows))
+                if not is_half and not record["row"].startswith(tuple(period_rows)):
                     continue
                 point = record["where"].split()[0] if record["where"].split() else ""
                 if point not in POINT_TEMPERATURES:
@@ -91,13 +96,13 @@ def read_oscillator(paths, half_period_row, period_row):
                     raise MeasurementError(f"{path}: {record['row']} at {record['where']}: "
                                            f"not a number {record['value']!r}") from None
                 half, period = figures.get(point, (None, None))
-                if record["row"] == half_period_row:
+                if is_half:
                     half = value if half is None else min(half, value)
                 else:
                     period = value if period is None else max(period, value)
                 figures[point] = (half, period)
     if not figures:
-        raise MeasurementError(f"no {half_period_row} or {period_row} figure at any point of the window")
+        raise MeasurementError(f"no half period or period figure at any point of the window in {', '.join(map(str, paths))}")
     return figures
 
 
@@ -126,7 +131,7 @@ def plot_window(window, oscillator, output):
     axes.set_ylabel("frequency (kHz)")
     axes.set_ylim(0, 200)
     axes.grid(True, axis="y", linewidth=0.4)
-    axes.set_title("Clock-period window and self-clocked oscillator, Vin 0.30 V", fontsize=10)
+    axes.set_title("Clock-period window at Vin 0.30 V, and the oscillator at its worst", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -171,8 +176,8 @@ def main(argv=None):
     window = commands.add_parser("window", help="the window against the oscillator's frequency")
     window.add_argument("--corners", type=Path, default=Path("doc/corners.rst"))
     window.add_argument("--values", nargs="+", required=True, help="values.csv of the oscillator's runs")
-    window.add_argument("--half-period-row", required=True)
-    window.add_argument("--period-row", required=True)
+    window.add_argument("--half-period-rows", nargs="+", required=True, help="names or beginnings of the rows")
+    window.add_argument("--period-rows", nargs="+", required=True, help="names or beginnings of the rows")
     window.add_argument("--output", type=Path, required=True)
     startup = commands.add_parser("startup", help="OUT and READY of the self-clocked start-up")
     startup.add_argument("runs", nargs="+", type=corner_run, help="CORNER=startup.txt, or a run folder's startup.txt")
@@ -184,7 +189,7 @@ def main(argv=None):
     try:
         if args.plot == "window":
             limits = read_window(args.corners)
-            figures = read_oscillator(args.values, args.half_period_row, args.period_row)
+            figures = read_oscillator(args.values, args.half_period_rows, args.period_rows)
             for point in POINT_TEMPERATURES:
                 if point in limits:
                     print(f"self_clocked_plots: {point}: window {limits[point]}, oscillator "

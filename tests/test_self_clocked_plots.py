@@ -36,7 +36,8 @@ def test_window_garbled_row_fails(tmp_path):
 
 
 def test_oscillator_worst_pick_at_the_point_temperature():
-    figures = plots.read_oscillator([VALUES], "osc_half_period", "osc_period")
+    figures = plots.read_oscillator([VALUES], ["osc_half_period", "skew_osc_half_period"],
+                                    ["osc_period", "skew_osc_period"])
     # the 0 C and 70 C runs of typical are not the window's typical point
     assert figures["typical"] == (4.6, 9.9)
     assert figures["slow_cold"] == (6.25, 12.5)
@@ -47,27 +48,28 @@ def test_oscillator_worst_pick_in_both_orders(tmp_path):
     lines = VALUES.read_text().splitlines()
     reordered = tmp_path / "values.csv"
     reordered.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
-    assert plots.read_oscillator([reordered], "osc_half_period", "osc_period")["typical"] == (4.6, 9.9)
+    assert plots.read_oscillator([reordered], ["osc_half_period"], ["osc_period"])["typical"] == (4.6, 9.9)
 
 
 def test_oscillator_garbled_value_fails(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES.read_text().replace("6.25", "six"))
     with pytest.raises(MeasurementError, match="not a number"):
-        plots.read_oscillator([path], "osc_half_period", "osc_period")
+        plots.read_oscillator([path], ["osc_half_period"], ["osc_period"])
 
 
 def test_oscillator_missing_rows_fail(tmp_path):
     with pytest.raises(MeasurementError):
-        plots.read_oscillator([VALUES], "no_such_row", "nor_this")
+        plots.read_oscillator([VALUES], ["no_such_row"], ["nor_this"])
     with pytest.raises(MeasurementError):
-        plots.read_oscillator([tmp_path / "absent.csv"], "osc_half_period", "osc_period")
+        plots.read_oscillator([tmp_path / "absent.csv"], ["osc_half_period"], ["osc_period"])
 
 
 def test_window_plot_is_written(tmp_path):
     output = tmp_path / "window.png"
     assert plots.main(["window", "--corners", str(CORNERS), "--values", str(VALUES),
-                       "--half-period-row", "osc_half_period", "--period-row", "osc_period",
+                       "--half-period-rows", "osc_half_period", "skew_osc_half_period",
+                       "--period-rows", "osc_period", "skew_osc_period",
                        "--output", str(output)]) == 0
     assert output.read_bytes()[:4] == b"\x89PNG"
 
