@@ -155,3 +155,8 @@ datasheet-plots: venv
 
 clean:
 	rm -rf build
+
+# the oscillator under mismatch at typical and fast_hot, outside CI; slow_cold is in CI
+.PHONY: oscillator-mismatch
+oscillator-mismatch: venv layout
+	signoff run -j 2 crossings/firkick_oscillator_mismatch.toml
