@@ -156,6 +156,11 @@ datasheet-plots: venv
 clean:
 	rm -rf build
 
+# the oscillator under mismatch at typical and fast_hot, outside CI; slow_cold is in CI
+.PHONY: oscillator-mismatch
+oscillator-mismatch: venv layout
+	signoff run -j 2 crossings/firkick_oscillator_mismatch.toml
+
 # Self-clocked mode
 # The start-up and idle rows at typical run in CI from signoff/firkick_self_clocked_startup.toml.
 # The runs at slow_cold and fast_hot and the slow ramps are records outside CI.
