@@ -116,7 +116,7 @@ def plot_window(window, oscillator, output):
             axes.bar(x, 1e3 / (2 * half) - 1e3 / period, bottom=1e3 / period, width=0.5,
                      color="tab:blue", alpha=0.3)
         else:
-            axes.annotate("window\nincomplete", (x, 100), ha="center", va="center", fontsize=8)
+            axes.annotate("window\nincomplete", (x, 170), ha="center", va="center", fontsize=8)
         osc_half, osc_period = oscillator.get(point, (None, None))
         if osc_period is not None:
             axes.plot(x, 1e3 / osc_period, "o", color="tab:red")
