@@ -170,18 +170,19 @@ SELF_CLOCKED_JOBS ?= 3
 
 .PHONY: startup-self-clocked self-clocked-records self-clocked-ramps-1ms self-clocked-ramps-10ms self-clocked-plots
 
-# self-clocked start-up at typical, about 8 CPU-minutes
+# self-clocked start-up at typical, about 12 CPU-minutes
 startup-self-clocked: venv layout
 	signoff sim $(SELF_CLOCKED) startup_self_clocked --corner typical --at temp=27 --at vdd=0.3 \
 	    --out build/startup_self_clocked
 
-# self-clocked start-up at slow_cold, 0 C and fast_hot, 70 C, about 16 CPU-minutes
+# self-clocked start-up at slow_cold, 0 C and fast_hot, 70 C, about 24 CPU-minutes
 self-clocked-records: venv layout
 	signoff sim -j $(SELF_CLOCKED_JOBS) $(SELF_CLOCKED_RECORDS) startup_self_clocked \
 	    --out build/self_clocked_records
 
 # oscillator start-up on generator ramps of 1 ms and 10 ms at the three corners
-# A 10 ms run takes about 75 CPU-minutes, so the two lengths are separate targets.
+# The 1 ms ramps take about 15 CPU-minutes in all. A 10 ms run may take over an hour, so the
+# two lengths are separate targets.
 self-clocked-ramps-1ms: venv layout
 	nice -n 10 signoff sim -j $(SELF_CLOCKED_JOBS) $(SELF_CLOCKED_RECORDS) oscillator_ramp \
 	    --at ramp_time=1m --out build/self_clocked_ramp_1ms
