@@ -118,7 +118,8 @@ def measure(time, clk, vin, start, current=None):
     power_nw: mean of VIN times current over the last two whole periods (one if only one)
     full_swing_periods: the number of whole full-swing periods
 
-    A record with no whole full-swing period gives full_swing_periods alone.
+    A record with no whole full-swing period gives full_swing_periods and, as period_us, the time
+    from its one rising edge (or from start) to its end, which the period cannot be shorter than.
     """
     time, clk, vin, *rest = _check_signals(time, clk, vin, current)
     if not np.isfinite(start) or start >= time[-1]:
@@ -130,8 +131,11 @@ def measure(time, clk, vin, start, current=None):
     while edges and not edges[0][1]:
         edges.pop(0)
     rises = [index for index, rising in edges if rising]
+
+    # Bound the period from below when no whole period fits, so that a stalled CLK fails by value.
     if len(rises) < 2:
-        return {"full_swing_periods": float(max(len(rises) - 1, 0))}
+        since = _instant(time, clk - MIDDLE * vin, rises[0]) if rises else float(time[first])
+        return {"period_us": (time[-1] - since) * 1e6, "full_swing_periods": 0.0}
 
     # periods, half periods and duty
     instants = [_instant(time, clk - MIDDLE * vin, index) for index, _ in edges]
@@ -186,7 +190,7 @@ def bench(folder):
         print("startup_us: the generator never reached 0.25 V", file=sys.stderr)
     else:
         figures = measure(t, table["v(clk)"], table["v(vin)"], start, table["i(vsupply_oscillator)"])
-    if len(figures) == 1:
+    if not figures["full_swing_periods"]:
         print("oscillator: no whole full-swing period of CLK", file=sys.stderr)
     return [figure_line(name, figures[name]) for name in ORDER if name in figures]
 

@@ -63,7 +63,11 @@ def test_thresholds_follow_vin():
     # CLK swings 0 to 0.2 V: full swing on a 0.2 V supply, none on 0.3 V
     t, clk = square(train(5e-6, 5e-6, 5), 55e-6, high=0.2)
     assert oscillator.measure(t, clk, np.full_like(t, 0.2), 1e-6)["full_swing_periods"] == 4
-    assert oscillator.measure(t, clk, np.full_like(t, VIN), 1e-6) == {"full_swing_periods": 0.0}
+    figures = oscillator.measure(t, clk, np.full_like(t, VIN), 1e-6)
+    assert figures["full_swing_periods"] == 0
+    # no edge at all after the start at 1 us, so the bound runs to the end of the record
+    assert figures["period_us"] == pytest.approx(54.0, abs=0.02)
+    assert "half_period_min_us" not in figures
 
 
 def test_extra_edge_inside_a_half_period_counts():
@@ -86,6 +90,12 @@ def test_glitch_that_reaches_the_far_level_is_two_short_half_periods():
     assert figures["extra_edges"] == 0
     # periods 12 to 15 us (2 us high) and 15 to 22 us (2 us high)
     assert figures["duty_pct"] == pytest.approx(200 / 7, abs=0.2)
+
+
+def test_one_rising_edge_bounds_the_period():
+    t, clk = square([(2e-6, True), (7e-6, False)], 50e-6)
+    figures = oscillator.measure(t, clk, np.full_like(t, VIN), 1e-6)
+    assert figures == pytest.approx({"period_us": 48.0, "full_swing_periods": 0.0}, abs=0.02)
 
 
 def test_edge_cut_by_the_end_is_not_extra():
