@@ -45,24 +45,31 @@ pytest: venv
 	$(PYTHON) -m pytest -q
 
 # every configuration, all started at once. The whole circuit's rows and faults take the 8
-# cores, and the two drawn cells, whose DRC and LVS must not wait, run beside them one after
-# the other on 1. The clock driver's rows, the skewed corners and the detector's crossing run
-# at the lowest priority on 3, so the kernel gives them only the cores that the whole circuit
-# leaves idle at its end. The schedule follows from these counts and priorities alone, and
-# reads nothing that signoff writes.
+# cores, and the self-clocked circuit's configurations run beside them on 2, its 1 ms start-up
+# first, so that no long run starts late. The two drawn cells, whose DRC and LVS must not
+# wait, run one after the other on 1. The clock driver's rows, the skewed corners and the
+# detector's crossing run at the lowest priority on 3, so the kernel gives them only the cores
+# that the others leave idle at their end. The schedule follows from these counts and
+# priorities alone, and reads nothing that signoff writes.
 PROJECT := signoff/firkick_project.toml
 DRAWN_CONFIGS := $(DRAWN:%=signoff/%.toml)
-IDLE_CONFIGS = $(filter-out $(CONFIG) $(DRAWN_CONFIGS) %.limits.toml,$(wildcard signoff/firkick*.toml))
+SELF_CLOCKED_CONFIGS := signoff/firkick_self_clocked_startup.toml signoff/firkick_self_clocked.toml \
+    signoff/firkick_self_clocked_skew.toml
+IDLE_CONFIGS = $(filter-out $(CONFIG) $(DRAWN_CONFIGS) $(SELF_CLOCKED_CONFIGS) %.limits.toml,$(wildcard signoff/firkick*.toml))
 
 signoff: venv layout
 	mkdir -p build
 	signoff run $(CONFIG) > build/signoff_firkick.log 2>&1 & main=$$!; \
+	( status=0; for config in $(SELF_CLOCKED_CONFIGS); do \
+	    echo "signoff: $$config"; signoff run -j 2 $$config || status=1; \
+	  done; exit $$status ) > build/signoff_self_clocked.log 2>&1 & self_clocked=$$!; \
 	( status=0; for config in $(IDLE_CONFIGS); do \
 	    echo "signoff: $$config"; nice -n 19 signoff run -j 3 $$config || status=1; \
 	  done; exit $$status ) > build/signoff_idle.log 2>&1 & idle=$$!; \
 	status=0; for config in $(DRAWN_CONFIGS); do \
 	    echo "signoff: $$config"; signoff run -j 1 $$config || status=1; \
 	done; \
+	wait $$self_clocked || status=1; cat build/signoff_self_clocked.log; \
 	wait $$idle || status=1; cat build/signoff_idle.log; \
 	echo "signoff: $(CONFIG)"; wait $$main || status=1; \
 	cat build/signoff_firkick.log; exit $$status
