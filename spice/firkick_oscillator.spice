@@ -6,11 +6,11 @@
 * on ramp_up and a falling one on ramp_down run one after the other to the same
 * trip point, so their sum follows the passives and hardly the trip point.
 
-* Most PMOS have their n-well on VSS. That forward body bias of VIN makes an lv
+* Every PMOS has its n-well on VSS. That forward body bias of VIN makes an lv
 * PMOS about seven times stronger at ss, 0 C (24 against 3.3 nA/um at
 * VSG = 0.3 V), and it is what keeps the comparators and the chains fast there.
 * The source-well junctions stay far below a diode drop. The price is off
-* current at ff, 70 C (2.3 against 0.3 nA/um), so the wide PMOS are kept narrow.
+* current at ff, 70 C (2.3 against 0.3 nA/um), so every PMOS is kept narrow.
 
 * rising excursion, fed only while up is low, held at VSS while both plates are high or the interval ends
 Xup_feed up_top up VIN VSS sg13_lv_pmos w=6u l=0.25u ng=1                   ; stops the charge once the trip is passed, a few % of the resistor at slow_cold
