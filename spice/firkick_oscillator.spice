@@ -13,7 +13,7 @@
 * current at ff, 70 C (2.3 against 0.3 nA/um), so every PMOS is kept narrow.
 
 * rising excursion, fed only while up is low, held at VSS while both plates are high or the interval ends
-Xup_feed up_top up VIN VSS sg13_lv_pmos w=6u l=0.25u ng=1                   ; stops the charge once the trip is passed, a few % of the resistor at slow_cold
+Xup_feed up_top up VIN VSS sg13_lv_pmos w=6u l=0.25u ng=1                   ; stops the charge once the trip is passed, 2 % of the resistor at slow_cold
 Xup_res up_top ramp_up VSS rhigh w=0.5u l=2480u                              ; 8.0 MOhm, the most resistor the area allows, since the ramps' charge is most of the supply
 Xup_cap ramp_up VSS cap_cmim w=14.8u l=14.8u                                 ; 0.33 pF, 3.6 us of RC with the resistor's own 120 fF
 Xup_head_a up_head up VIN VSS sg13_lv_pmos w=2u l=0.25u ng=1                ; first stage supplied during the rising excursion
