@@ -1,7 +1,6 @@
 Firkick oscillator driving the self-clocked circuit
 .include spice/firkick_self_clocked.spice
 .csparam osc_time={osc_time}
-.option method=gear reltol=1e-4 chgtol=1e-15
 
 * generator rising in 10 us through 1 kOhm
 Vgen gen 0 PWL(0 0 10u {vdd})

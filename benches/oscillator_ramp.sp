@@ -2,7 +2,6 @@ Firkick self-clocked start-up on a slow generator ramp
 .include spice/firkick_self_clocked.spice
 .param ramp_time=1m
 .csparam ramp_time={ramp_time}
-.option method=gear reltol=1e-4 chgtol=1e-15
 
 * generator rising linearly over the ramp through 1 kOhm
 Vgen gen 0 PWL(0 0 {ramp_time} {vdd})

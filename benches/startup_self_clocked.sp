@@ -1,6 +1,5 @@
 Firkick self-clocked start-up from a discharged output
 .include spice/firkick_self_clocked.spice
-.option method=gear reltol=1e-4 chgtol=1e-15
 
 * generator rising in 10 us through 1 kOhm
 Vgen gen 0 PWL(0 0 10u {vdd})

@@ -322,6 +322,152 @@ Record of attempts at a bias for the comparator
    release on the 5 V/ms ramp lags by 50 to 60 mV however large the tail. No attempt beat the
    present detector at every point, so it is unchanged, and the rows at ss 0 C stay listed.
 
+Oscillator
+----------
+
+The figures marked "alone" come from hand runs of the oscillator by itself on a 1 kOhm
+generator, free-running with PH1 and PH2 at VSS and 80 fF on CLK. The others come from the
+self-clocked top level with the extracted booster and pump, through ``signoff sim`` of scratch
+copies of the oscillator testbench. Vin is 0.30 V unless a note says otherwise.
+
+The self-timed form was chosen over a free-running RC oscillator
+   The clock-period window at ss, 0 C allows a half period of 5.0 us to a period of 20 us
+   (25 us at slow_cold, Corners and crossings, section Clock-period window), a ratio of 2.0 to
+   2.5, while the passives alone move an RC period by 2.04 between wcs and bcs at that
+   temperature (RC factors 1.46 and 0.72 of typical), so a free-running RC oscillator has no
+   margin there. In the self-timed form each half period is the driver's own change up to the
+   fall of the old plate, plus a passive interval. The oscillator senses PH1 and PH2, and the
+   self-clocked top level places the leaf cells itself so that both plates reach it.
+
+The passive interval is two excursions on two nodes
+   A rising excursion on ramp_up runs to the trip point of an inverter, and then a falling
+   excursion on ramp_down (preset to VIN, discharged through rhigh and a long NMOS) runs to the
+   trip point of an identical inverter. The sum, RC (ln(1/(1-k)) + ln(1/k)), is flat near a
+   trip point k of 0.5 VIN (1.39 RC), 3 % longer at 0.40 or 0.60 VIN and 13 % longer at
+   0.30 VIN. The inverter trip at Vin 0.30 V moves from 0.33 VIN (fs, 0 C) to 0.53 VIN (sf,
+   70 C), so a delay set by one excursion would move by tens of percent. A toggle flip-flop
+   clocked by the end of the falling excursion drives CLK, so both halves have the same
+   interval and the duty stays near 50 %. The end of the interval restarts ramp_up itself, so
+   the oscillator runs free when no plate moves, which is how it starts.
+
+The timing resistor cannot hang on a PMOS
+   The first cut was a two-inverter RC astable whose timing resistor was driven from a
+   buffered copy of the first inverter. An sg13_lv_pmos at VSG = VIN carries only 3.1 nA/um at
+   slow_cold, so its 24 um pull-up was a 75 nA current source against the 35 to 50 nA that the
+   resistor drew, and the free-running half period at slow_cold was 34 us against 11 us at
+   typical. Every resistor now ends on VIN or on a long NMOS.
+
+A decision at VIN is slow at ss, 0 C
+   With the two excursions in place, the period at slow_cold was 45 us and at ss, 0 C with bcs
+   passives 33 us, against 14 us at typical, a ratio of 3.2 where the passives give 1.46. The
+   self-clocked start-up at slow_cold then reached only 0.473 V at 1 ms, and its first
+   full-swing period ended 93 us after the generator passed 0.25 V. Alone at slow_cold a half
+   period split into 6.6 us of restart, 3.1 us of rising excursion, 3.5 us for the up
+   decision, 3.8 us of falling excursion and 5.4 us for the down decision. At an inverter's
+   trip both devices sit near VGS = VIN/2 and carry about 0.05 nA/um at ss, 0 C, so every
+   stage took 0.5 to 1 us, and the ramp passed the trip by 0.1 V before the stage turned over.
+   A larger first stage, a Schmitt first stage, a smaller second stage, kicks of 5 % from the
+   comparator back onto its ramp, and a lower trip (0.34 VIN) each left the interval at ss,
+   0 C above 2.3 times typical. Kicks of 10 and 24 fF lengthened it, because the kick loads the
+   stage that drives it.
+
+A common-source comparator was not kept
+   Each first stage was replaced by an NMOS on the ramp (0.15 um by 4 um) loaded by a PMOS with
+   its gate on VSS (0.15 um by 1 um). The load carries 0.15 nA at slow_cold and 40 nA at Vin
+   0.40 V, typical, so it is either too weak at ss, 0 C or costs several nW at 0.40 V. Its
+   trip moves with the NMOS and the PMOS together, from 0.22 VIN (fs, 70 C) to 0.75 VIN
+   (sf, 0 C), twice the spread of an inverter, and with VIN (0.62 VIN at 0.40 V). Alone, the
+   half period at slow_cold went from 22 to 24 us. In the down comparator alone it took the
+   first stage from 3.8 to 1.8 us, but put fs_hot at a 14.6 us period (at most 14.29 us) and
+   the supply at 0.40 V from 40 to 52 nW. A tail-less differential pair against a divider of
+   two long NMOS diodes trips at 0.469 VIN at every point, but its bias current varies 84
+   times between slow_cold and 0.40 V, typical, and was not built into the cell.
+
+Forward body bias makes the PMOS fast enough
+   Every PMOS of the oscillator has its n-well on VSS. An lv PMOS at VSG = 0.3 V then carries
+   24 nA/um at ss, 0 C instead of 3.3 nA/um, and alone the period at slow_cold fell from 34.5
+   to 24.3 us and at typical from 12.4 to 10.2 us. The off current of a biased PMOS at ff,
+   70 C is 2.3 nA/um against 0.3 nA/um, and with the 24 um preset biased the preset leaked more
+   than the resistor's current and the ring stopped at fast_hot and ff_hot_wcs, so every PMOS
+   is kept narrow (the preset 2 um, the CLK pull-up 4 um). The source-well junction passes
+   0.007 nA per um of width at 0.40 V, typical, and the kit's pnpMPA puts 0.0007 nA per um2 of
+   p+ into the substrate there (0.047 nA at 70 C), small against every limit. The oscillator's
+   wells cannot share an n-well with a cell whose wells sit at VIN.
+
+The restart ends when ramp_up is below the trip
+   The restart lasts from the end of the falling excursion until the up comparator's second
+   stage falls, through two series 2 um by 1 um NMOS, and the preset of ramp_down runs during
+   the next rising excursion. This took the restart at slow_cold from 6.6 to about 1 us. A
+   stack of 0.25 um NMOS settled into a DC state at slow_cold (ramp_up held at 0.134 V),
+   because an lv NMOS of 0.25 um carries 23 nA/um at ss, 0 C against 163 nA/um at 1 um, and a
+   stack of 0.5 um NMOS stopped ngspice with a timestep too small at 0.40 V, typical. When the
+   preset and the release of ramp_up were driven from the same node with a smaller preset,
+   the restart fired twice and the ring stopped at slow_cold and ss_cold_bcs, so the preset
+   and the discharge switch are driven together from the up decision.
+
+The first stages trade the cold points against the supply
+   Alone, with the first stages at one, two and four times 0.3 um / 0.15 um by 3 um, the ratio
+   of the slow_cold period to the fast_hot period was 4.28, 4.01 and 3.81, against at most 4.0
+   for the window, and the supply at 0.40 V was 31.4 and 36.7 nW at one and four times. The
+   cell uses three times, with a trip of 0.37 VIN (fs, 0 C) to 0.58 VIN (sf, 70 C). Each first
+   stage is supplied through a PMOS header only while its excursion can end, which took the
+   first stages at 0.40 V from 7.3 to 5.2 nW.
+
+The supply was over its limit
+   The first cut drew 44.9 nW at 0.40 V, typical, with 0.56 pF on each ramp, and 39.4 nW with
+   0.40 pF, against 30 nW, because each half period charged ramp_up to nearly VIN and preset
+   ramp_down from about 0.3 VIN. Holding ramp_up at VSS as soon as it tripped drew more (87
+   against 61 nA), because the resistor then conducts for the whole falling excursion. Each
+   resistor is now as long as the area allows (8.0 MOhm) with 0.33 pF, and a PMOS feed on the
+   up resistor stops the charge of ramp_up once its trip is passed (1.9 nW saved alone at
+   0.40 V, 2 % of drop at slow_cold). The cell draws 28.6 nW in the scratch testbench.
+
+Leakage at 70 C lengthens the hot points
+   Every NMOS on ramp_up leaks at 70 C against a resistor current of about 25 nA. Alone, restart
+   NMOS of 4 um instead of 2 um took fast_hot from 6.44 to 8.26 us, and in the self-clocked
+   circuit fast_hot runs 5 to 11 % longer than alone, partly through the hold, of which one
+   NMOS is always on. The cell keeps 2 um restart NMOS and the 1 um hold.
+
+The plates overlap for tens of nanoseconds only
+   Once the driver runs, the old plate is below 0.1 VIN 0.07 us (typical) to 0.57 us (ss, 0 C,
+   bcs passives) after the CLK edge, and both plates are above 0.5 VIN together for only 10 to
+   80 ns. The hold (two 1 um by 1 um NMOS in series) cannot empty ramp_up in that time, so the
+   oscillator is in effect free-running and the self-timed form adds 0.1 to 0.6 us to a half
+   period. A hold that acts would add the driver's change (1.5 to 1.9 us at the ss points).
+   ss_cold_bcs has 2.7 us of margin on its half period, while slow_cold has 0.7 us on its
+   period, so a working hold would put slow_cold out of the window. The hold is left as it is,
+   and it guards a change that stalls with both plates high.
+
+chgtol 1e-15 stops the self-clocked start-up at slow_cold
+   With chgtol=1e-15, the option of the start-up testbenches, ngspice stopped with a timestep
+   too small at VIN in the 1 ms self-clocked start-up at slow_cold, at 156.6 us during a CLK
+   edge. The same run with chgtol=1e-16 completes (0.658 V at 1 ms). With the first cut's CLK
+   buffer (no body bias, 32 um PMOS) the run at 1e-15 passes 180 us, and a gmin of 1e-15 does
+   not help, so the biased CLK buffer is the likely cause. The buffer was kept, because the
+   unbiased one draws 1.4 nW more at 0.40 V. The self-clocked start-up testbench takes its
+   options from its configuration, 1e-15 in CI at typical and 1e-16 for the records at
+   slow_cold and fast_hot (``make self-clocked-records``).
+
+CLK rises with VIN at power-up
+   CLK follows VIN up before the oscillator takes a state; at slow_cold it is at 0.085 V when
+   the generator reaches 0.25 V, so that first high is not an edge. The oscillator testbench
+   reads edges by a comparator at 0.1 and 0.9 VIN whose state is unknown until CLK first
+   reaches one of them, and the first full-swing period starts at the first rise from a low.
+
+A slow or stalled CLK printed no period
+   With the first cut at slow_cold, 0 C, the 44 us period left no whole period in the 100 us
+   run, and every row there read "not measured". The measurement now prints the time from the
+   last rising edge (or from the start) to the end of the run as the period, a lower bound, so
+   a stalled CLK fails its rows by value.
+
+Mismatch rows without corners ran at typical only
+   A row with ``samples`` and no ``corners`` runs at the typical corner alone, so the fast_hot
+   samples of the mismatch target were never run. Every mismatch row names its corners.
+
+The 0.20 V run was too short
+   At 0.20 V the first cut's period was 32.8 us, and 120 us held only two whole periods after a
+   slow start, so the row failed on run length. The run is 160 us.
+
 Model
 -----
 
