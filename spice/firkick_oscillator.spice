@@ -87,4 +87,22 @@ Cpar_up_head up_head VSS 1f                                                  ; h
 Cpar_down_head down_head VSS 1f                                              ; as up_head
 Cpar_restart_mid restart_mid VSS 1f                                          ; diffusion between the restart NMOS
 
+* wires of the logic, about 20 um of Metal1 and Metal2 each
+* Without them the up decision at fast_hot, 0 C, Vin 0.40 V stopped ngspice with a
+* timestep too small at VIN, the inner nets carrying only the gates' own femtofarads.
+* The first stages' outputs carry none, because 2 fF there lengthened the period at
+* slow_cold from 25.9 to 28.1 us.
+Cw_up_s2 up_s2 VSS 2f
+Cw_up_n up_n VSS 2f
+Cw_up up VSS 2f
+Cw_down_s2 down_s2 VSS 2f
+Cw_down_done down_done VSS 2f
+Cw_state state VSS 2f
+Cw_state_n state_n VSS 2f
+Cw_clk_pre clk_pre VSS 2f
+Cw_ff_a ff_a VSS 2f
+Cw_ff_b ff_b VSS 2f
+Cw_ff_c ff_c VSS 2f
+Cw_ff_d ff_d VSS 2f
+
 .ends firkick_oscillator
