@@ -45,7 +45,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q
 
 # every configuration, all started at once. The whole circuit's rows and faults take the 8
-# cores, and the self-clocked circuit's configurations run beside them on 2, its 1 ms start-up
+# cores, and the self-clocked circuit's configurations run beside them on 3, its 1 ms start-up
 # first, so that no long run starts late. The two drawn cells, whose DRC and LVS must not
 # wait, run one after the other on 1. The clock driver's rows, the skewed corners and the
 # detector's crossing run at the lowest priority on 3, so the kernel gives them only the cores
@@ -61,7 +61,7 @@ signoff: venv layout
 	mkdir -p build
 	signoff run $(CONFIG) > build/signoff_firkick.log 2>&1 & main=$$!; \
 	( status=0; for config in $(SELF_CLOCKED_CONFIGS); do \
-	    echo "signoff: $$config"; signoff run -j 2 $$config || status=1; \
+	    echo "signoff: $$config"; signoff run -j 3 $$config || status=1; \
 	  done; exit $$status ) > build/signoff_self_clocked.log 2>&1 & self_clocked=$$!; \
 	( status=0; for config in $(IDLE_CONFIGS); do \
 	    echo "signoff: $$config"; nice -n 19 signoff run -j 3 $$config || status=1; \

@@ -265,3 +265,55 @@ and ``input_switch`` testbenches at the three corners on the schematic.
        The startup testbench at that crossing (``signoff sim`` of ``crossings/firkick_crossings.toml``
        at ss_cold_bcs) meets its READY rows, with the first crossing at 0.417 V and READY at 1 ms
        equal to OUT.
+   * - O1
+     - An RC period moves with the passive corner, not the MOS corner: at ss 0 C with bcs
+       passives it is about 0.72 of typical, against 1.46 at slow_cold, so a free-running
+       oscillator that holds slow_cold runs fast where the driver is slowest. The window was
+       measured only at the matched corners.
+     - serious
+     - The window was measured at ss 0 C with bcs passives and at ff 70 C with wcs passives, and
+       the oscillator takes the self-timed form: each half period starts from the fall of the
+       old plate (the hold on PH1 and PH2) and runs two RC excursions, one rising and one
+       falling, to the same inverter trip, so their sum follows the passives and hardly the
+       trip. The plates overlap only 10 to 80 ns, so in practice the interval is free-running
+       and the window at ss 0 C is held by the passives' spread alone (Design notes, section
+       Oscillator).
+     - The oscillator rows of ``signoff/firkick_self_clocked_skew.toml`` and the self-clocked
+       start-up at both crossings (``signoff sim`` at revision 1fdfa0f). Met at both: period
+       16.61 and 13.82 us, shortest half period 7.87 and 6.83 us, output at 1 ms 0.645 and
+       0.760 V. Unmet at slow_cold, listed: period 25.87 us against 25 us, and under mismatch
+       29.0 us.
+   * - O2
+     - Every oscillator row carries the real driver, booster and pump at about 7 CPU-minutes
+       per simulated millisecond, so the self-clocked rows cost about 175 CPU-minutes as
+       planned, not 40.
+     - serious
+     - The oscillator rows run from the generator's 10 us rise to about three periods after
+       the first full swing (70 to 100 us, 160 us at Vin 0.20 V). The 30 mismatch samples run
+       at slow_cold only; typical and fast_hot are ``make oscillator-mismatch``. The slow
+       generator ramps and the self-clocked start-up at slow_cold and fast_hot are records
+       outside CI (``make self-clocked-ramps-1ms``, ``make self-clocked-ramps-10ms``,
+       ``make self-clocked-records``).
+     - CPU minutes of each new testbench in the README. Partly met: the self-clocked rows took
+       about 49 CPU-minutes in CI, and the clean-clone ``.ci/run`` of revision b4993ae took
+       34.5 minutes and 255 CPU-minutes, over the 30-minute aim (Design notes, section Tools,
+       for the solver settings tried).
+   * - O3
+     - The window was to be measured with 100 ns edges at the generator's open-circuit level
+       and one duty, while the oscillator may give 0.5 us edges at VIN, and an uneven duty
+       has a short half period.
+     - moderate
+     - The clock-window testbench drives 0.5 us edges at the VIN node's level with 50 % duty,
+       and the window is stated as a shortest half period and a longest period, each judged
+       on its own (Corners and crossings, section Clock-period window).
+     - ``make clock-window`` and its two added runs (Corners and crossings), and the duty and
+       half-period rows. Met: duty 48.2 to 51.6 % at every point; under mismatch at slow_cold
+       the duty spreads to 42.0 to 57.3 % (three sigma), unmet and listed.
+   * - O4
+     - A filter on the oscillator's whole supply cannot fit: 5 to 20 pF against a 3 000 um2
+       budget, and its drop costs CLK its high level.
+     - moderate
+     - No filter. Both ramps charge from VIN through rhigh and trip inverters supplied from
+       VIN, so a dip of VIN moves the charging and the trip together.
+     - The oscillator testbench counts CLK edges against periods at every point and sample.
+       Met: no second edge in any half period.

@@ -116,7 +116,7 @@ def plot_window(window, oscillator, output):
             axes.bar(x, 1e3 / (2 * half) - 1e3 / period, bottom=1e3 / period, width=0.5,
                      color="tab:blue", alpha=0.3)
         else:
-            axes.annotate("window\nincomplete", (x, 170), ha="center", va="center", fontsize=8)
+            axes.annotate("window\nincomplete", (x, 130), ha="center", va="center", fontsize=8)
         osc_half, osc_period = oscillator.get(point, (None, None))
         if osc_period is not None:
             axes.plot(x, 1e3 / osc_period, "o", color="tab:red")
@@ -126,10 +126,10 @@ def plot_window(window, oscillator, output):
                plt.Line2D([], [], marker="o", color="tab:red", linestyle=""),
                plt.Line2D([], [], marker="v", color="tab:orange", linestyle="")]
     axes.legend(handles, ["window", "oscillator, 1 / longest period",
-                          "oscillator, 1 / (2 x shortest half period)"], fontsize=8, loc="upper right")
+                          "oscillator, 1 / (2 x shortest half period)"], fontsize=7, loc="upper left", ncol=3)
     axes.set_xticks(range(len(points)), points, fontsize=8)
     axes.set_ylabel("frequency (kHz)")
-    axes.set_ylim(0, 200)
+    axes.set_ylim(0, 220)
     axes.grid(True, axis="y", linewidth=0.4)
     axes.set_title("Clock-period window at Vin 0.30 V, and the oscillator at its worst", fontsize=10)
     figure.tight_layout()

@@ -164,6 +164,81 @@ runs, sums them. Read from the logs of the run above, the simulations took 188.9
 
 The plot is the startup testbench at typical, 27 C, Vin 0.30 V, from the same run.
 
+## Self-clocked mode
+
+A cold system has no 100 kHz clock to give Firkick. The second top level,
+`firkick_self_clocked` (`spice/firkick_self_clocked.spice`), adds an oscillator on VIN that drives
+the clock driver's CLK input, so that a discharged 50 pF starts from the generator alone. It
+places the four cells of `firkick` itself, so that PH1 and PH2 reach the oscillator, and it
+carries the estimated CLK route. `firkick` with its external clock and every row on it are
+unchanged.
+
+| Cell | Ports | Supplied from |
+|---|---|---|
+| firkick_self_clocked | VIN OUT READY VSS | VIN |
+| firkick_oscillator | VIN PH1 PH2 CLK VSS | VIN |
+
+| Pin of firkick_self_clocked | Direction | Level | Load or drive |
+|---|---|---|---|
+| VIN | supply in | 0.30 to 0.40 V open circuit, behind 1 kOhm | the whole circuit, oscillator included |
+| OUT | out | as `firkick` | 50 pF and the main converter's start-up load |
+| READY | out | 0 or OUT | one inverter powered from OUT (sg13g2_inv_1) |
+| VSS | ground | 0 V | substrate |
+
+Each half period of the oscillator starts when the plate that the driver's change drops has
+fallen, and then runs two RC excursions, a rising one and a falling one, to the trip of two
+identical inverters. Their sum follows rhigh and cap_cmim and hardly the trip point, and a toggle
+on the end of the falling excursion gives both halves the same interval. Every PMOS of the
+oscillator has its n-well on VSS, which makes it fast enough at ss, 0 C. The measured window of
+clock periods at each point (Corners and crossings, section Clock-period window) is the limit of
+the oscillator's rows. The design, its attempts and why the plates' overlap leaves the
+oscillator in effect free-running are in the design notes (section Oscillator).
+
+Figures of the oscillator rows come from `signoff sim` of `signoff/firkick_self_clocked.toml`
+and `signoff/firkick_self_clocked_skew.toml` at revision 1fdfa0f, with the booster and the pump
+extracted and the oscillator, the clock driver and the detector on their schematics. Every
+oscillator run starts from a discharged output with the generator rising in 10 us and runs to
+about three periods after the first full-swing one. Those of the start-up and idle rows come
+from `signoff sim` of `signoff/firkick_self_clocked_startup.toml` (typical, in CI) and of `crossings/firkick_self_clocked_records.toml` (the other points, `make self-clocked-records`, charge tolerance 1e-16) at the same revision.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Period, three corners at 0, 27 and 70 C, Vin 0.30 and 0.40 V | inside the window of the corner | 8.87 to 13.81 us; 11.96 to 25.87 us; 6.80 to 8.15 us | typical; slow_cold (25.87 us at 0 C, Vin 0.30 V, against 25 us, unmet and listed); fast_hot |
+| Shortest half period, the same points | inside the window of the corner | 4.37 us; 5.90 us; 3.35 us | typical, slow_cold, fast_hot (each at 70 C, Vin 0.40 V) |
+| Period and shortest half period at the crossings | inside each crossing's window | 16.61 and 7.87 us; 13.82 and 6.83 us; 12.93 and 6.06 us; 10.53 and 5.04 us | ss 0 C bcs, ff 70 C wcs, sf 0 C, fs 70 C |
+| Duty, every point | 45 to 55 % | 48.2 to 51.6 % | every point |
+| Second CLK edge within a half period | none | none | every point |
+| CLK edge, 10 to 90 % | at most 0.5 us | 0.38 us | slow_cold, 0 C |
+| First full-swing period, from the generator at 0.25 V | at most 50 us | 14.0 to 26.8 us; 25.4 to 51.2 us; 11.1 to 14.9 us | typical; slow_cold (51.2 us at 0 C, unmet and listed); fast_hot |
+| Period under mismatch, mean plus three sigma of 30 samples | at most 25 us | 29.0 us (mean 26.1 us, sigma 0.96 us), unmet and listed | slow_cold, 0 C |
+| Shortest half period under mismatch, mean less three sigma | at least 5.0 us | 10.38 us | slow_cold, 0 C |
+| Duty under mismatch, mean and three sigma | 45 to 55 % | 42.0 to 57.3 %, unmet and listed | slow_cold, 0 C |
+| Full swing at Vin 0.20 V | oscillates | 8 full-swing periods in 160 us | typical, 27 C |
+| Oscillator supply, Vin 0.40 V | at most 30 nW | 28.8 nW | typical, 27 C |
+| Oscillator area by schematic sizes | at most 3 000 um2 | 2 941 um2 | |
+| Output at 1 ms, Vin 0.30 V | at least 0.65 V at typical, 0.55 V elsewhere | 0.775 V; 0.634 V; 0.768 V; 0.645 V; 0.760 V | typical; slow_cold 0 C; fast_hot 70 C; ss 0 C bcs; ff 70 C wcs |
+| Time to 0.55 V | at most 0.5 ms | 0.204 ms | typical, 27 C |
+| READY at 1 ms over OUT | at least 0.9 | 0.9997 worst | fast_hot, 70 C |
+| Input power, Vin 0.40 V, unloaded, settled | at most 0.6 uW | 0.142 uW (oscillator 29.0 nW, clock driver 102.2 nW) | typical, 27 C |
+| CLK at full swing within a 1 ms generator ramp | within the ramp | at 0.60, 0.89 and 0.51 of the ramp | typical, slow_cold, fast_hot |
+| CLK at full swing within a 10 ms generator ramp | within the ramp | at 0.82 of the ramp at slow_cold; typical and fast_hot not completed | slow_cold |
+
+The oscillator's period at slow_cold, 0 C lies just outside the longest period measured in the
+window there (25 us). The window at that point was not measured beyond 25 us, where the output
+at 1 ms was still 0.655 V, and the self-clocked start-up at slow_cold meets its own rows
+(0.634 V at 1 ms, READY equal to OUT). Making the interval shorter would take fs 70 C under its shortest half period,
+whose margin is 0.04 us.
+
+![Self-clocked start-up at the three corners](doc/self_clocked_startup.png)
+
+![Oscillator against the window of clock periods](doc/self_clocked_window.png)
+
+CPU minutes of the new testbenches, from the `cpu_seconds` of the runs above on a shared machine:
+`oscillator` 0.3 to 1.7 a run (about 26 for the 49 runs of `signoff/firkick_self_clocked.toml`
+and 3 for the skewed points), `startup_self_clocked` 9.5 at typical (6.5 to 19.4 at the other
+points), `idle_self_clocked` 7.3, `oscillator_ramp` 1.6 to 8.9 for a 1 ms ramp and 15 for a
+10 ms ramp at slow_cold.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Icarus Verilog (`iverilog` and
@@ -189,6 +264,9 @@ prints.
 | `signoff/firkick_ready_bcs.toml` | the detector at ss, 0 C with bcs passives: the 30-sample rising threshold and the hysteresis on both ramps |
 | `signoff/firkick_pump.toml` | the drawn pump: DRC, LVS, extraction, one row on the pump alone, the layout fault |
 | `signoff/firkick_booster.toml` | the drawn booster: DRC, LVS, extraction, one row on the booster alone |
+| `signoff/firkick_self_clocked.toml` | the oscillator in the self-clocked circuit at the three corners, 0 to 70 C, Vin 0.30 and 0.40 V, 30 mismatch samples at slow_cold, Vin 0.20 V and its supply, and the oscillator fault |
+| `signoff/firkick_self_clocked_skew.toml` | the oscillator at ss 0 C with bcs passives, ff 70 C with wcs passives, sf 0 C and fs 70 C |
+| `signoff/firkick_self_clocked_startup.toml` | the self-clocked start-up and idle power at typical |
 
 Every testbench is a plain ngspice deck in `benches/` (the `model` testbench is a command), run
 by `signoff` at each corner that a row names. The post-processing is in `firkick/post.py`.
@@ -226,6 +304,10 @@ The longer records run outside CI, each as a make target:
 | `make model-sweeps` | the model's output and PCE against load, output at 1 ms against Vin, and the time to 0.55 V against load, written to `doc/model/` (needs `make model-params`) |
 | `make pce-transistor` | the whole circuit settled into the model's best load at typical; its figures go to `doc/model/transistor_pce.txt` |
 | `make datasheet-table` | the datasheet's electrical table (`doc/datasheet_table.rst`) from the last `make test` run in `build/signoff/` |
+| `make self-clocked-records` | the self-clocked start-up at slow_cold, fast_hot and the two passive crossings |
+| `make self-clocked-ramps-1ms`, `make self-clocked-ramps-10ms` | the self-clocked circuit on generator ramps of 1 ms and 10 ms at the three corners |
+| `make oscillator-mismatch` | 30 mismatch samples of the oscillator at typical and fast_hot (not run on the present cell) |
+| `make self-clocked-plots` | the two self-clocked plots in `doc/` |
 | `make datasheet-plots` | the datasheet's plots in `doc/`, from the last `make test` run in `build/signoff/` and the model sweeps |
 
 ## Documents
