@@ -47,10 +47,10 @@ pytest: venv
 # every configuration, all started at once. The whole circuit's rows and faults take the 8
 # cores, and the self-clocked circuit's configurations run beside them on 3, its 1 ms start-up
 # first, so that no long run starts late. The two drawn cells, whose DRC and LVS must not
-# wait, run one after the other on 1. The clock driver's rows, the skewed corners and the
-# detector's crossing run at the lowest priority on 3, so the kernel gives them only the cores
-# that the others leave idle at their end. The schedule follows from these counts and
-# priorities alone, and reads nothing that signoff writes.
+# wait, run one after the other on 1. The clock driver's rows, the skewed corners, the
+# detector's crossing and its near-DC threshold run at the lowest priority on 3, so the kernel
+# gives them only the cores that the others leave idle at their end. The schedule follows from
+# these counts and priorities alone, and reads nothing that signoff writes.
 PROJECT := signoff/firkick_project.toml
 DRAWN_CONFIGS := $(DRAWN:%=signoff/%.toml)
 SELF_CLOCKED_CONFIGS := signoff/firkick_self_clocked_startup.toml signoff/firkick_self_clocked.toml \

@@ -322,6 +322,64 @@ Record of attempts at a bias for the comparator
    release on the 5 V/ms ramp lags by 50 to 60 mV however large the tail. No attempt beat the
    present detector at every point, so it is unchanged, and the rows at ss 0 C stay listed.
 
+The threshold near DC is low at 0 C
+   Near DC the detector sets where exp(T1 / n VT) reaches 45, about 3 n VT ln 45 on OUT, which
+   is only about 0.33 V at 0 C, one and a half sigma of mismatch above 0.32 V. On the locked
+   5 V/ms and 0.5 V/ms ramps the comparator, which carries picoamperes at 0 C, reads 30 to
+   110 mV higher, so every ramp row met. The ``detector_static`` testbench raises OUT at
+   0.005 V/ms from 0.25 V (``signoff/firkick_ready_static.toml``). On the unchanged detector
+   its threshold is 0.327 to 0.422 V at fifteen points, and its mean less three sigma of 30
+   samples is 0.308 V at fs 0 C and 0.314 to 0.316 V at the other four corners at 0 C, below
+   0.32 V; 0.439 V is the highest at 70 C. The row stays listed as unmet.
+
+   At 70 C the locked 5 V/ms row leaves no more room: its mean plus three sigma is already
+   0.470 to 0.477 V at the four corners at 70 C. A ratio that lifts the threshold by a fixed
+   fraction lifts it more at 70 C than at 0 C, so the cold static row and the hot 5 V/ms row
+   close in from both sides. At 0 C the tap divider holds its capacitive ratio through the
+   whole 50 ms rise, because its diodes carry femtoamperes, so the divider cannot set the
+   near-DC threshold apart from the ramp thresholds.
+
+Record of attempts at the threshold near DC at 0 C
+   Each attempt is a ``signoff sim`` run of the detector testbench at slow_cold 0 C, fast_hot
+   70 C, sf 0 C, sf 70 C and ss 0 C with bcs passives, and of ``detector_static`` at 0 C, on
+   the schematic, with 30 mismatch samples at each point. Two studies came first: a mirror of
+   four times the area (XPDA and XPOA with 2 um by 4 um fingers) brought the near-DC sigma at
+   tt 0 C from 5.8 to 3.9 mV, so the mirror's output finger is the largest source of mismatch,
+   and the mirror capacitor XCDA turned out to set a lead or a lag on a ramp: with that mirror,
+   8 um square gave 0.502 V on the 5 V/ms ramp at slow_cold and 11 um square 0.403 V with a
+   negative hysteresis.
+
+   1. B side of six fingers (ratio 54, 16 mV higher at 0 C and 20 mV at 70 C), XPOA as four
+      fingers (two in series, two in parallel, the same ratio at four times the area), XCDA
+      6.9 um square. Near DC the mean less three sigma rose to 0.329 V or more at four corners
+      at 0 C (sigma 3.9 to 4.7 mV), but in 4 of 30 samples at sf 0 C READY pulsed high when the
+      5 V/ms rise to 0.25 V stopped, so the threshold read 0.25 V, and the 5 V/ms mean plus
+      three sigma rose to 0.483 V at fast_hot 70 C and 0.479 V at sf 70 C. Not kept.
+   2. B side of six fingers with the unchanged mirror and XCO1 of 6.3, 6.8 or 7.3 um square,
+      to raise the tap ratio on the ramps so that they keep their thresholds while the ratio
+      54 raises the one near DC. The divider keeps its capacitive ratio through the slow rise
+      at 0 C, so the near-DC threshold at fs 0 C fell with it (0.327, 0.320 and 0.313 V), and
+      the 5 V/ms hysteresis at sf 0 C fell to 34, 22 and 10 mV. Not kept.
+   3. B side of five and a half fingers (a sixth finger as two in series, 8 mV higher at 0 C
+      and 10 mV at 70 C) with the four-finger XPOA and XCDA of 6.4, 6.6 or 6.8 um square.
+      With 6.6 and 6.8 um READY pulsed at 0.25 V at sf 0 C again; with 6.4 um no sample
+      pulsed, but the 5 V/ms mean plus three sigma at slow_cold rose to 0.505 V against 0.48 V.
+      Not kept.
+
+   No attempt held every row that holds now, so the detector is unchanged and
+   ``ready_threshold_static_mismatch`` stays listed in ``signoff/pending`` at 0.308 V.
+
+The near-DC testbench stopped at READY's edge
+   ngspice's default gmin of 1 pS across every junction drains the tap divider near DC: with
+   it T1 fell from OUT / 3 to 0.003 V in 0.5 s at a steady 0.25 V at slow_cold 0 C, and READY
+   never set below 0.50 V. With gmin at 1e-16 S the divider holds. An operating point at
+   0.25 V converged only through ngspice's transient fallback, so OUT now rises from 0 V. With
+   largest steps of 25 to 250 us, READY's regenerative edge then stopped one run in 15 to 200
+   with a timestep too small, under every set of tolerances, integration method and solver
+   tried; each change moved the failures to other samples. Steps of at most 5 us, a voltage
+   tolerance of 100 uV and 1 POhm node shunts passed all 465 runs of the first version of the
+   configuration, and a stop once READY is past OUT / 2 keeps the run at 1.4 CPU-seconds.
+
 Oscillator
 ----------
 

@@ -265,6 +265,11 @@ and ``input_switch`` testbenches at the three corners on the schematic.
        The startup testbench at that crossing (``signoff sim`` of ``crossings/firkick_crossings.toml``
        at ss_cold_bcs) meets its READY rows, with the first crossing at 0.417 V and READY at 1 ms
        equal to OUT.
+   * - D6
+     - Near DC the rising threshold is about 0.33 V at 0 C; three sigma of 30 samples reach 0.308 V.
+     - serious
+     - Not fixed: three attempts broke 70 C or slow_cold 5 V/ms rows.
+     - ``ready_threshold_static_mismatch``: unmet, listed.
    * - O1
      - An RC period moves with the passive corner, not the MOS corner: at ss 0 C with bcs
        passives it is about 0.72 of typical, against 1.46 at slow_cold, so a free-running

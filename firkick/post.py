@@ -103,6 +103,16 @@ def detector(folder):
     return lines
 
 
+def detector_static(folder):
+    """OUT at the first instant READY exceeds OUT / 2 on the slow rise of OUT."""
+    table = read_wrdata(folder / "ramp_static.txt", ["v(out)", "v(ready)"])
+    t, out, ready = table["time"], table["v(out)"], table["v(ready)"]
+    rise = ready_threshold_rise(t, out, ready)
+    if rise is None:
+        raise MeasurementError("ramp_static.txt: READY never exceeded OUT / 2")
+    return [figure_line("threshold_rise_static", rise)]
+
+
 def idle(folder, count=10, span=0.1e-3, tolerance=1e-3):
     """Input power over whole periods, and each block's share, once OUT has settled."""
     table = read_wrdata(folder / "idle.txt",
@@ -197,8 +207,8 @@ def clock(folder, states_file=Path("benches/clock_states.ic"), corner=None, stat
     return [figure_line("ic_nodes", float(len(values)))]
 
 
-BENCHES = {"startup": startup, "detector": detector, "idle": idle, "spread": spread, "pce": pce,
-           "clock": clock}
+BENCHES = {"startup": startup, "detector": detector, "detector_static": detector_static, "idle": idle,
+           "spread": spread, "pce": pce, "clock": clock}
 
 
 def main(argv=None):

@@ -117,6 +117,49 @@ def test_detector_missing_ramp_fails(tmp_path):
         post.detector(tmp_path)
 
 
+def static_columns(set_level, pulse=False):
+    t = np.linspace(0, 50.05e-3, 20021)
+    out = np.where(t < 50e-6, 5e3 * t, 0.25 + 5 * (t - 50e-6))
+    ready = np.where(out >= set_level, out, 0.0)
+    if pulse:
+        ready = np.where((t > 0.1e-3) & (t < 0.2e-3), out, ready)
+    return {"time": t, "v(out)": out, "v(ready)": ready}
+
+
+def test_detector_static_threshold_known_answer(tmp_path):
+    write_table(tmp_path / "ramp_static.txt", static_columns(0.37))
+    values = figures(post.detector_static(tmp_path))
+    assert values["threshold_rise_static"] == pytest.approx(0.37, abs=0.5e-3)
+
+
+def test_detector_static_reads_a_pulse_at_the_start(tmp_path):
+    write_table(tmp_path / "ramp_static.txt", static_columns(0.37, pulse=True))
+    values = figures(post.detector_static(tmp_path))
+    assert values["threshold_rise_static"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_detector_static_ready_high_from_the_start_reads_low(tmp_path):
+    columns = static_columns(0.37)
+    columns["v(ready)"] = columns["v(out)"].copy()
+    write_table(tmp_path / "ramp_static.txt", columns)
+    values = figures(post.detector_static(tmp_path))
+    assert values["threshold_rise_static"] < 0.01
+
+
+def test_detector_static_without_a_set_fails(tmp_path):
+    write_table(tmp_path / "ramp_static.txt", static_columns(0.6))
+    with pytest.raises(MeasurementError):
+        post.detector_static(tmp_path)
+
+
+def test_detector_static_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.detector_static(tmp_path)
+    (tmp_path / "ramp_static.txt").write_text("time v(out) v(ready)\n0 0.25 x\n")
+    with pytest.raises(MeasurementError):
+        post.detector_static(tmp_path)
+
+
 def test_settle_round_trip_and_node_check(tmp_path):
     t = np.array([0.0, 5e-6, 6e-6])
     table = {"time": t, "out": np.array([0.0, 0.71, 0.72]), "xtop.xpump.p1a": np.array([0, 0.3, 0.31]),

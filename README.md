@@ -95,6 +95,8 @@ detector at ss, 0 C with bcs passives in `signoff/firkick_ready_bcs.toml`):
 | Hysteresis on the 0.5 V/ms ramp | 30 to 100 mV | 58 to 76 mV | nine points | detector |
 | Hysteresis on the 5 V/ms ramp | 30 to 100 mV | 72 to 96 mV, 148 mV at ss 0 C | unmet, listed | detector |
 | Detector supply at OUT = 0.7 V | at most 15 nA | 12.2 nA | fast_hot, 70 C | detector |
+| Rising ready threshold on a 0.005 V/ms rise, every corner and sf, fs | 0.32 to 0.48 V | 0.327 to 0.422 V | fifteen points, 0 to 70 C | detector |
+| The same, 3 sigma of 30 samples at 0 and 70 C | 0.32 to 0.48 V | 0.308 V at fs 0 C, 0.314 to 0.316 V at the other 0 C points, 0.439 V highest | unmet, listed | detector |
 | GA below 0.1 VIN before PH1 reaches 0.1 VIN | positive | 2.4 ns, 2.3 ns lowest of 30 samples | fast_hot | driver, booster and pump, extracted |
 | GA at the end of its window | at least 1.7 VIN | 1.774 VIN, 1.763 VIN lowest of 30 samples | fast_hot | driver, booster and pump, extracted |
 | Phase change, CLK to the rising gate | at most 2.2 us | 1.57 us | slow_cold | driver, booster and pump, extracted |
@@ -108,6 +110,12 @@ detector at ss, 0 C with bcs passives in `signoff/firkick_ready_bcs.toml`):
 | Hysteresis at ss 0 C, bcs passives, 5 V/ms and 0.5 V/ms | 30 to 100 mV | 199.5 and 107.7 mV | unmet, listed | detector |
 | Model output against the transistors at 0.2 and 0.5 ms, every corner | at most 30 mV | 13.9 and 23.6 mV worst | slow_cold | model and whole, extracted |
 | Efficiency at the best load from the block runs alone | at least 15 % | 37.8 % | typical | model |
+
+The two rows on the 0.005 V/ms rise are newer than that run: their figures come from a
+`signoff run` of `signoff/firkick_ready_static.toml` alone on the detector's schematic (315 runs,
+6.9 CPU-minutes of ngspice), which CI now runs too. Near DC the detector sets READY lower than
+on the locked ramps, and at 0 C its mean less three sigma falls below 0.32 V; three recorded
+attempts at the detector did not hold every other row (Design notes, section Ready detector).
 
 At the crossings outside CI (`make crossings`, recorded in Corners and crossings) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
@@ -262,6 +270,7 @@ prints.
 | `signoff/firkick_project.toml` | the clock driver's sequencing at the three corners and with 30 mismatch samples at fast_hot, each corner with the number of its state in `benches/clock_states.ic` |
 | `signoff/firkick_skew.toml` | the detector and the clock driver at sf and fs, 0 to 70 C |
 | `signoff/firkick_ready_bcs.toml` | the detector at ss, 0 C with bcs passives: the 30-sample rising threshold and the hysteresis on both ramps |
+| `signoff/firkick_ready_static.toml` | the detector's rising threshold on a 0.005 V/ms rise of OUT, near DC, at the three corners and at sf and fs, 0 to 70 C, and with 30 mismatch samples at 0 and 70 C |
 | `signoff/firkick_pump.toml` | the drawn pump: DRC, LVS, extraction, one row on the pump alone, the layout fault |
 | `signoff/firkick_booster.toml` | the drawn booster: DRC, LVS, extraction, one row on the booster alone |
 | `signoff/firkick_self_clocked.toml` | the oscillator in the self-clocked circuit at the three corners, 0 to 70 C, Vin 0.30 and 0.40 V, 30 mismatch samples at slow_cold, Vin 0.20 V and its supply, and the oscillator fault |
@@ -276,6 +285,7 @@ by `signoff` at each corner that a row names. The post-processing is in `firkick
 | `startup` | the whole circuit from a discharged 50 pF for 1 ms, with the vertical PNPs of the odd switches | `vout_1ms`, `time_to_055v`, `ready_1ms`, `threshold_first`, `vmax_inner`, `i_substrate_mean_na` |
 | `idle` | the whole circuit settled and unloaded, Vin 0.40 V | `input_power`, `out_drift_mv`, and `power_clock_nw`, `power_booster_nw`, `power_pump_nw` |
 | `detector` | the ready detector alone on a 5 V/ms and a 0.5 V/ms ramp of OUT, with a hold at 0.7 V | `threshold_rise`, `threshold_fall`, `hysteresis_mv` (each also `_slow`), `idd_07`, `idd_12` |
+| `detector_static` | the ready detector alone while OUT rises at 0.005 V/ms from 0.25 V | `threshold_rise_static` |
 | `spread` | the whole circuit for 0.2 ms from the settled state in `benches/settled_typical.ic` | `vout`, `drift_mv` |
 | `clock` | the clock driver, booster and pump with the generator for two periods from the corner's state 95 us into a start-up (`benches/clock_states.ic`), measuring the period from 105 to 115 us | the gate margins, `ga_high`, `change_to_phase1`, `change_to_phase2`, `q_back`, and the driver's and booster's power |
 | `clock_settle`, `clock_from_zero` | the same circuit from a discharged output, to 95 us for `make clock-states`, and to 115 us with the clock testbench's measures for the crossings (outside CI) | the state, and the clock testbench's figures |
