@@ -104,12 +104,12 @@ use those options and were not rerun.
      - 0.346 to 0.430 V
      - fs_cold
      - met
-   * - Hysteresis at 5 V/ms
+   * - Hysteresis at 5 V/ms, falling from 1.2 V after a 0.2 ms hold
      - 30 to 100 mV
      - 62 to 200 mV
      - ss_cold_bcs
      - missed at ss_cold_bcs (200 mV) and ss_cold_high (148 mV, the slow_cold detector)
-   * - Hysteresis at 0.5 V/ms
+   * - Hysteresis at 0.5 V/ms, falling from 1.2 V after a 0.2 ms hold
      - 30 to 100 mV
      - 53 to 108 mV
      - ss_cold_bcs
@@ -135,11 +135,12 @@ fs 70 C are gone. The crossing of ss with bcs passives is the weak one. Its smal
 capacitors slow the detector's divider and mirror, whose hysteresis on both ramps then exceeds
 100 mV, and they lower the charge that the pump alone moves in three periods. The whole circuit
 there still reaches 0.681 V at 1 ms. These misses are listed in ``signoff/pending``. The ss 0 C
-hysteresis on the 5 V/ms ramp misses at slow_cold too (148 mV), and its attempts are recorded
-in the design notes. So are three attempts at the pump-alone row (a wider output switch, a
-longer RA, larger second-stage capacitors; none kept) and the finding that the pump-alone
-testbench starts from a leakage rest state of every node, at 0.77 to 0.99 VIN, which moves its
-figure by up to 0.2 VIN with femtoampere changes of leakage (Design notes, section Pump).
+hysteresis on the 5 V/ms ramp misses at slow_cold too (148 mV on the same fall), and its
+attempts are recorded in the design notes. So are three attempts at the pump-alone row (a wider
+output switch, a longer RA, larger second-stage capacitors; none kept) and the finding that the
+pump-alone testbench starts from a leakage rest state of every node, at 0.77 to 0.99 VIN, which
+moves its figure by up to 0.2 VIN with femtoampere changes of leakage (Design notes, section
+Pump).
 
 Start-up under mismatch
 -----------------------

@@ -211,6 +211,9 @@ The window testbench stops at fs 70 C with 0.5 us clock edges
 Ready detector
 --------------
 
+The detector testbench ramps OUT at 5 V/ms and at 0.5 V/ms, and each hysteresis figure in this
+section is taken on a fall of OUT from 1.2 V after a 0.2 ms hold.
+
 The threshold leaned on NMOS and PMOS together
    The first detector set its threshold near 3 (|Vtp| - Vtn), which cancels only while both
    device types move together. At sf and 0 C it read 0.318 V on the 5 V/ms ramp and 0.265 V on

@@ -9,7 +9,8 @@ that the design carries, and the test or run that covers it. A result marked ope
 Every result comes from one clean-clone run of ``.ci/run`` on this revision, with the booster and
 the pump extracted and the clock driver and the detector on their schematics, except where a row
 names another run. R1 and the C_GA of R3 come from ``signoff sim`` runs of the ``odd_switch``
-and ``input_switch`` testbenches at the three corners on the schematic.
+and ``input_switch`` testbenches at the three corners on the schematic. Every hysteresis figure
+here is taken on a fall of OUT from 1.2 V after a 0.2 ms hold.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +144,7 @@ and ``input_switch`` testbenches at the three corners on the schematic.
        current while OUT falls. The leakage comparator and the testbench shunts are gone.
      - ``ready_hysteresis`` and ``ready_hysteresis_fast`` rows at every corner from 0 to 70 C,
        and ``skew_ready_hysteresis`` and ``skew_ready_hysteresis_slow`` at sf and fs.
-       READY now falls at every point. Met on the 0.5 V/ms ramp, 58 to 76 mV at tt, ss and ff and 57 to 78 mV at sf and fs. On the 5 V/ms ramp 57 to 96 mV, except ss 0 C at 148 mV, which stays listed as unmet with six recorded attempts.
+       READY now falls from 1.2 V at every point. Met on the 0.5 V/ms ramp, 58 to 76 mV at tt, ss and ff and 57 to 78 mV at sf and fs. On the 5 V/ms ramp 57 to 96 mV, except ss 0 C at 148 mV, which stays listed as unmet with six recorded attempts.
    * - C3
      - Every ratioed latch of the clock driver set a 1 um common-gate NMOS at VGS = VIN against
        a 0.15 um by 2 um PMOS. At sf, 0 C the PH2 read-low latch hung at mid-rail and the clock
@@ -270,6 +271,12 @@ and ``input_switch`` testbenches at the three corners on the schematic.
      - serious
      - Not fixed: three attempts broke 70 C or slow_cold 5 V/ms rows.
      - ``ready_threshold_static_mismatch``: unmet, listed.
+   * - D7
+     - Documents gave thresholds and hysteresis without ramp or hold. From a 0.7 V hold slow_cold
+       releases lower, at 5 V/ms not at all.
+     - moderate
+     - Documents name both conditions.
+     - Hand run of a copied detector testbench; no row, listed.
    * - O1
      - An RC period moves with the passive corner, not the MOS corner: at ss 0 C with bcs
        passives it is about 0.72 of typical, against 1.46 at slow_cold, so a free-running

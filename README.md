@@ -78,6 +78,15 @@ every row with its least, typical and greatest value.
 | Output at 1 ms, Vin 0.25 V (stretch) | at least 0.50 V | 0.637 V | typical, 27 C | whole, extracted |
 | Efficiency at the best resistive load (stretch) | at least 25 % | 37.8 % | typical | model |
 
+The detector rows here and below ramp OUT at 5 V/ms unless they name 0.5 V/ms or 0.005 V/ms.
+A slower rise of OUT sets READY lower: on the 0.005 V/ms rise the rising threshold is 0.327 to
+0.422 V, and its mean less three sigma of 30 samples is 0.308 V at fs 0 C, below the
+specification's 0.32 V and listed as unmet (the two rows on that rise below). The hysteresis rows
+fall from 1.2 V after a 0.2 ms hold. From a hold at 0.7 V, near the level that OUT holds at Vin
+0.30 V, the release is lower, and at slow_cold on a 5 V/ms fall READY stays asserted until OUT is
+near 0 V; no row runs that fall yet, and the misses of a hand run are listed in `signoff/pending`
+(Firkick datasheet, section What is not covered).
+
 At the model's best load at typical, the whole circuit settled on transistors gives 39.6 %
 (`make pce-transistor` at 5.12 MOhm, 147.1 nW in, 58.2 nW out at 0.546 V; whole, extracted).
 
@@ -92,8 +101,8 @@ detector at ss, 0 C with bcs passives in `signoff/firkick_ready_bcs.toml`):
 | Highest inner node, fast_hot, Vin 0.40 V | at most 1.26 V | 1.091 V | fast_hot, 70 C | whole, extracted |
 | Mean substrate current over the start-up | at most 10 nA | 1.74 nA | fast_hot, 70 C, Vin 0.40 V | whole, extracted |
 | Rising ready threshold at 0.5 V/ms, every corner and with mismatch | 0.32 to 0.48 V | 0.334 to 0.448 V | nine points | detector |
-| Hysteresis on the 0.5 V/ms ramp | 30 to 100 mV | 58 to 76 mV | nine points | detector |
-| Hysteresis on the 5 V/ms ramp | 30 to 100 mV | 72 to 96 mV, 148 mV at ss 0 C | unmet, listed | detector |
+| Hysteresis on the 0.5 V/ms ramp, falling from 1.2 V after a 0.2 ms hold | 30 to 100 mV | 58 to 76 mV | nine points | detector |
+| Hysteresis on the 5 V/ms ramp, falling from 1.2 V after a 0.2 ms hold | 30 to 100 mV | 72 to 96 mV, 148 mV at ss 0 C | unmet, listed | detector |
 | Detector supply at OUT = 0.7 V | at most 15 nA | 12.2 nA | fast_hot, 70 C | detector |
 | Rising ready threshold on a 0.005 V/ms rise, every corner and sf, fs | 0.32 to 0.48 V | 0.327 to 0.422 V | fifteen points, 0 to 70 C | detector |
 | The same, 3 sigma of 30 samples at 0 and 70 C | 0.32 to 0.48 V | 0.308 V at fs 0 C, 0.314 to 0.316 V at the other 0 C points, 0.439 V highest | unmet, listed | detector |
@@ -102,20 +111,20 @@ detector at ss, 0 C with bcs passives in `signoff/firkick_ready_bcs.toml`):
 | Phase change, CLK to the rising gate | at most 2.2 us | 1.57 us | slow_cold | driver, booster and pump, extracted |
 | Charge returned to the generator per period | at most 0.1 pC | 0.033 pC, 0.0073 pC highest of 30 samples at fast_hot | slow_cold | driver, booster and pump, extracted |
 | Threshold at sf and fs, 3 sigma of 30 samples, both ramps | 0.32 to 0.48 V | 0.330 to 0.478 V | sf 0 C, sf 70 C | detector |
-| Hysteresis at sf and fs, both ramps | 30 to 100 mV | 57 to 92 mV | sf and fs, 0 to 70 C | detector |
+| Hysteresis at sf and fs, both ramps, falling from 1.2 V after a 0.2 ms hold | 30 to 100 mV | 57 to 92 mV | sf and fs, 0 to 70 C | detector |
 | Clock driver rows at sf and fs, 0 and 70 C | as above | all met, GA at 1.830 VIN or more | `signoff/firkick_skew.toml` | driver, booster and pump, extracted |
 | Booster alone, GA at the end of its window | at least 1.7 VIN | 1.785 VIN | fast_hot | booster, extracted |
 | Pump alone, output over VIN after three periods | at least 1.6 | 1.723 | slow_cold | pump, extracted |
 | Rising threshold at 5 V/ms, 3 sigma of 30 samples, ss 0 C, bcs passives | 0.32 to 0.48 V | 0.507 V | unmet, listed | detector |
-| Hysteresis at ss 0 C, bcs passives, 5 V/ms and 0.5 V/ms | 30 to 100 mV | 199.5 and 107.7 mV | unmet, listed | detector |
+| Hysteresis at ss 0 C, bcs passives, 5 V/ms and 0.5 V/ms, falling from 1.2 V after a 0.2 ms hold | 30 to 100 mV | 199.5 and 107.7 mV | unmet, listed | detector |
 | Model output against the transistors at 0.2 and 0.5 ms, every corner | at most 30 mV | 13.9 and 23.6 mV worst | slow_cold | model and whole, extracted |
 | Efficiency at the best load from the block runs alone | at least 15 % | 37.8 % | typical | model |
 
 The two rows on the 0.005 V/ms rise are newer than that run: their figures come from a
 `signoff run` of `signoff/firkick_ready_static.toml` alone on the detector's schematic (315 runs,
-6.9 CPU-minutes of ngspice), which CI now runs too. Near DC the detector sets READY lower than
-on the locked ramps, and at 0 C its mean less three sigma falls below 0.32 V; three recorded
-attempts at the detector did not hold every other row (Design notes, section Ready detector).
+6.9 CPU-minutes of ngspice), which CI now runs too. Three recorded attempts at the detector
+did not hold that row at 0 C together with every other row (Design notes, section Ready
+detector).
 
 At the crossings outside CI (`make crossings`, recorded in Corners and crossings) every startup run
 completes and meets its rows, and the misses are the detector's hysteresis and the pump-alone
@@ -284,7 +293,7 @@ by `signoff` at each corner that a row names. The post-processing is in `firkick
 |---|---|---|
 | `startup` | the whole circuit from a discharged 50 pF for 1 ms, with the vertical PNPs of the odd switches | `vout_1ms`, `time_to_055v`, `ready_1ms`, `threshold_first`, `vmax_inner`, `i_substrate_mean_na` |
 | `idle` | the whole circuit settled and unloaded, Vin 0.40 V | `input_power`, `out_drift_mv`, and `power_clock_nw`, `power_booster_nw`, `power_pump_nw` |
-| `detector` | the ready detector alone on a 5 V/ms and a 0.5 V/ms ramp of OUT, with a hold at 0.7 V | `threshold_rise`, `threshold_fall`, `hysteresis_mv` (each also `_slow`), `idd_07`, `idd_12` |
+| `detector` | the ready detector alone, OUT ramped at 5 V/ms and again at 0.5 V/ms to 0.8 V, held 0.2 ms at 0.7 V and 0.2 ms at 1.2 V, and ramped down from 1.2 V at the same slope | `threshold_rise`, `threshold_fall`, `hysteresis_mv` (each also `_slow`), `idd_07`, `idd_12` |
 | `detector_static` | the ready detector alone while OUT rises at 0.005 V/ms from 0.25 V | `threshold_rise_static` |
 | `spread` | the whole circuit for 0.2 ms from the settled state in `benches/settled_typical.ic` | `vout`, `drift_mv` |
 | `clock` | the clock driver, booster and pump with the generator for two periods from the corner's state 95 us into a start-up (`benches/clock_states.ic`), measuring the period from 105 to 115 us | the gate margins, `ga_high`, `change_to_phase1`, `change_to_phase2`, `q_back`, and the driver's and booster's power |
