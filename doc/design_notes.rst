@@ -383,6 +383,18 @@ The near-DC testbench stopped at READY's edge
    tolerance of 100 uV and 1 POhm node shunts passed all 465 runs of the first version of the
    configuration, and a stop once READY is past OUT / 2 keeps the run at 1.4 CPU-seconds.
 
+The tail boost comes late on a fall from 0.7 V
+   The rise of OUT leaves the boost node Z above VSS, and at slow_cold 0 C it is still at 0.26 V
+   at the end of the 0.2 ms hold, since the diode XNZ passes little current there. On a fall, Z must pass VSS and
+   reach about -0.2 V before XNFB draws current out of C, so the boost starts only after OUT has
+   fallen about 0.45 V. From 1.2 V that happens near OUT = 0.7 V, and C is at 8 mV when OUT
+   passes 0.6 V. From 0.7 V, near the level that OUT holds at Vin 0.30 V, it happens only near
+   OUT = 0.25 V, below the release, so at slow_cold 0 C READY follows OUT down to 0 V on the
+   5 V/ms fall and releases 111 mV below the rise on the 0.5 V/ms fall (hand runs of a copy of
+   the detector testbench falling from a 0.2 ms hold at 0.7 V, ``signoff sim``, schematic). Not
+   fixed: the rows fall from 1.2 V, no row runs the lower hold yet, and the miss is listed in
+   ``signoff/pending``.
+
 Oscillator
 ----------
 
